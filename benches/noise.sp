@@ -1,0 +1,23 @@
+funtia input-referred noise
+.param iavg=200u
+.include $ROOT/benches/fixture.sp
+xdut vdd 0 vpd pdin ibias outp outn funtia
+vsup vsrc 0 {vdd}
+ipd vpd pdx dc {iavg} ac 1
+
+* shot noise of the photocurrent over the same band, for information only
+vshot shot 0 {1e6*sqrt(2*1.602177e-19*iavg*(1.75e9 - 1e6))}
+rshot shot 0 1meg
+
+.control
+set num_threads=1
+op
+let pd_shot_uarms = v(shot)
+noise v(outp, outn) ipd dec 40 1meg 1.75g
+setplot noise2
+let irn_uarms = inoise_total*1e6
+print irn_uarms
+let pd_shot_uarms = op1.pd_shot_uarms
+print pd_shot_uarms
+.endc
+.end

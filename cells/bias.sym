@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -80 100 80 {}
+B 5 -62.5 -102.5 -57.5 -97.5 {name=vdd dir=inout sim_pinnumber=1}
+B 5 -62.5 97.5 -57.5 102.5 {name=vss dir=inout sim_pinnumber=2}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=nbias dir=in sim_pinnumber=3}
+B 5 117.5 -42.5 122.5 -37.5 {name=pbias dir=out sim_pinnumber=4}
+B 5 117.5 -2.5 122.5 2.5 {name=fbias dir=out sim_pinnumber=5}
+B 5 117.5 37.5 122.5 42.5 {name=sref dir=out sim_pinnumber=6}
+L 4 -60 -100 -60 -80 {}
+T {vdd} -68 -75 0 0 0.2 0.2 {}
+L 4 -60 80 -60 100 {}
+T {vss} -68 63 0 0 0.2 0.2 {}
+L 4 -120 -40 -100 -40 {}
+T {nbias} -95 -46 0 0 0.2 0.2 {}
+L 4 100 -40 120 -40 {}
+T {pbias} 95 -46 0 1 0.2 0.2 {}
+L 4 100 0 120 0 {}
+T {fbias} 95 -6 0 1 0.2 0.2 {}
+L 4 100 40 120 40 {}
+T {sref} 95 34 0 1 0.2 0.2 {}
+T {@symname} -95 105 0 0 0.3 0.3 {}
+T {@name} -95 -125 0 0 0.3 0.3 {}

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -100 100 100 {}
+B 5 -62.5 -122.5 -57.5 -117.5 {name=vdd dir=inout sim_pinnumber=1}
+B 5 -62.5 117.5 -57.5 122.5 {name=vss dir=inout sim_pinnumber=2}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=inp dir=in sim_pinnumber=3}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=inn dir=in sim_pinnumber=4}
+B 5 117.5 -62.5 122.5 -57.5 {name=outp dir=out sim_pinnumber=5}
+B 5 117.5 -22.5 122.5 -17.5 {name=outn dir=out sim_pinnumber=6}
+B 5 -122.5 17.5 -117.5 22.5 {name=nbias dir=in sim_pinnumber=7}
+B 5 -122.5 57.5 -117.5 62.5 {name=fbias dir=in sim_pinnumber=8}
+L 4 -60 -120 -60 -100 {}
+T {vdd} -68 -95 0 0 0.2 0.2 {}
+L 4 -60 100 -60 120 {}
+T {vss} -68 83 0 0 0.2 0.2 {}
+L 4 -120 -60 -100 -60 {}
+T {inp} -95 -66 0 0 0.2 0.2 {}
+L 4 -120 -20 -100 -20 {}
+T {inn} -95 -26 0 0 0.2 0.2 {}
+L 4 100 -60 120 -60 {}
+T {outp} 95 -66 0 1 0.2 0.2 {}
+L 4 100 -20 120 -20 {}
+T {outn} 95 -26 0 1 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+T {nbias} -95 14 0 0 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+T {fbias} -95 54 0 0 0.2 0.2 {}
+T {@symname} -95 125 0 0 0.3 0.3 {}
+T {@name} -95 -145 0 0 0.3 0.3 {}

@@ -1,0 +1,204 @@
+Device sizing
+=============
+
+The TIA core and the gain stages of funtia are self-biased CMOS inverters of
+``sg13_lv_nmos`` and ``sg13_lv_pmos`` with a channel length of 0.15 µm. This page
+holds the device and inverter figures from which that length and the widths are
+drawn, for eight channel lengths at the tt and ss_cold corners. It is a design aid
+and takes no part in sign-off.
+
+Testbench
+---------
+
+The figures come from ``benches/sizing.sp``. Three lines near its top select the
+corner, and as committed they select tt (``mos_tt``, 27 °C, VDD = 1.2 V). The ss_cold
+figures come from the same deck with those lines set to ``mos_ss``, -40 °C and
+VDD = 1.08 V. The deck is run from a directory that holds a copy of the kit's ngspice
+``.spiceinit``, and it prints three tables with one line per quantity and one column
+per channel length.
+
+.. code-block:: sh
+
+   PDK=ihp-sg13g2 ngspice -b /path/to/funtia/benches/sizing.sp
+
+The conditions are these:
+
+* The nMOS is 10 µm wide in 5 fingers. The pMOS is wider by Wp/Wn, the ratio that
+  puts the tt trip voltage at VDD/2 (600 mV). The ratio is found by bisection at each
+  length and is kept at ss_cold, so the ss_cold inverter has the tt geometry.
+* pMOS fingers are held near 2 µm. The kit's MOS models are specified for widths up
+  to 10 µm, and with wider fingers the trip voltage falls again as the pMOS grows.
+* Vth is the gate voltage at which the drain current is 100 nA × W/L, with
+  \|VDS\| = 50 mV and the bulk tied to the source. The model's own ``vth`` at the
+  inverter bias is listed beside it.
+* The inverter is biased with its input shorted to its output. The current and the
+  per-device gm, gds and ``vth`` are operating-point outputs of the model. Gm, the
+  total gds, Cgg and Cgd are taken from a 1 MHz ac run of two copies held at the trip
+  voltage, one driven at the gate and one at the drain. The ac run is needed because
+  the PSP ``cgg`` output leaves out the overlap capacitance.
+* A = Gm / (gdsn + gdsp) with Gm = gmn + gmp. Cgg is the gate capacitance of both
+  devices with the output held. Cgs+Cgb is Cgg without the gate-drain part, which is
+  the Miller-free input capacitance. fT = Gm / (2π Cgg). Per-µm figures are per µm
+  of nMOS width.
+* σ(VT) uses the kit's mismatch parameters for the low-voltage MOS models,
+  3.9 mV·µm (nMOS) and 2.2 mV·µm (pMOS) over √(W L), here for one 10 µm device.
+  The kit's σ(L) is 2 nm, and the β error from length alone is 2 nm / L for one
+  instance.
+
+Mismatch and width ratio
+------------------------
+
+======  ==========  ==========  ===============  =====  ==========================
+L (µm)  σVT n (mV)  σVT p (mV)  σβ/β from L (%)  Wp/Wn  Wp/Wn for VDD/2 at ss_cold
+======  ==========  ==========  ===============  =====  ==========================
+0.13    3.42        1.93        1.54             1.609  1.949
+0.15    3.18        1.80        1.33             2.324  2.433
+0.18    2.91        1.64        1.11             3.286  3.431
+0.20    2.76        1.56        1.00             3.801  4.085
+0.25    2.47        1.39        0.80             4.733  5.496
+0.30    2.25        1.27        0.67             5.340  6.584
+0.40    1.95        1.10        0.50             6.052  8.102
+0.50    1.74        0.98        0.40             6.454  9.126
+======  ==========  ==========  ===============  =====  ==========================
+
+The nMOS threshold falls with length much faster than the pMOS threshold because of
+the halo implants, so the pMOS must grow from 1.6 to 6.5 times the nMOS width to keep
+the tt trip voltage at VDD/2. The last column is the ratio that would centre the trip
+voltage at ss_cold instead.
+
+Inverter at tt
+--------------
+
+======  ============  ====================  =========  =========  ===============  ===========  ==========  ====  ===========  ===============  ========
+L (µm)  Vth n/p (mV)  vth at bias n/p (mV)  Trip (mV)  I (µA/µm)  gm/Id n/p (1/V)  Gm/Id (1/V)  Gm (µS/µm)  A     Cgg (fF/µm)  Cgs+Cgb (fF/µm)  fT (GHz)
+======  ============  ====================  =========  =========  ===============  ===========  ==========  ====  ===========  ===============  ========
+0.13    443/447       450/415               600        21.11      10.1/9.1         19.2         404.7       17.1  3.25         2.18             19.9
+0.15    412/438       426/407               600        25.96      9.2/8.9          18.1         470.3       19.9  4.69         3.35             16.0
+0.18    375/427       394/397               600        31.79      8.3/8.7          16.9         537.7       23.0  7.17         5.45             11.9
+0.20    357/420       378/392               600        34.30      7.8/8.5          16.3         560.6       24.6  8.86         6.94             10.1
+0.25    324/408       347/383               600        37.20      7.1/8.3          15.4         572.1       27.7  13.04        10.74            7.0
+0.30    301/399       327/377               600        37.44      6.7/8.1          14.8         554.1       30.4  17.10        14.56            5.2
+0.40    274/388       302/369               600        34.98      6.3/7.9          14.1         493.8       34.6  24.95        22.11            3.2
+0.50    257/381       286/364               600        31.71      6.0/7.7          13.7         435.4       38.0  32.59        29.58            2.1
+======  ============  ====================  =========  =========  ===============  ===========  ==========  ====  ===========  ===============  ========
+
+Inverter at ss_cold
+-------------------
+
+With the tt ratio the ss_cold trip voltage lies between 527 and 539 mV, against
+VDD/2 = 540 mV.
+
+======  ============  ====================  =========  =========  ===============  ===========  ==========  ====  ===========  ===============  ========
+L (µm)  Vth n/p (mV)  vth at bias n/p (mV)  Trip (mV)  I (µA/µm)  gm/Id n/p (1/V)  Gm/Id (1/V)  Gm (µS/µm)  A     Cgg (fF/µm)  Cgs+Cgb (fF/µm)  fT (GHz)
+======  ============  ====================  =========  =========  ===============  ===========  ==========  ====  ===========  ===============  ========
+0.13    539/564       520/521               536        1.88       23.3/24.8        48.0         90.4        20.2  2.83         1.79             5.1
+0.15    512/542       502/501               539        3.17       20.2/22.3        42.5         134.5       23.3  4.10         2.79             5.2
+0.18    478/521       475/483               539        5.23       17.3/19.8        37.1         193.9       27.0  6.32         4.65             4.9
+0.20    460/511       460/475               538        6.41       16.1/18.7        34.8         223.4       28.9  7.85         5.99             4.5
+0.25    428/494       433/462               535        8.55       14.3/17.0        31.3         267.3       32.7  11.68        9.46             3.6
+0.30    406/483       414/454               533        9.73       13.2/16.0        29.2         284.1       35.5  15.43        12.98            2.9
+0.40    378/470       390/445               529        10.49      12.0/14.8        26.9         281.9       39.9  22.72        19.99            2.0
+0.50    360/462       374/439               527        10.33      11.4/14.2        25.6         264.3       43.3  29.86        26.96            1.4
+======  ============  ====================  =========  =========  ===============  ===========  ==========  ====  ===========  ===============  ========
+
+Inverter sized for Gm = 10 mS at ss_cold
+----------------------------------------
+
+The nMOS width is 10 mS divided by the ss_cold Gm per µm, rounded to 0.1 µm and split
+into fingers of about 2 µm, and the pMOS is at the tt ratio. The deck simulates these
+sizes at both corners, and Gm at ss_cold lands between 9.98 and 10.03 mS. "A with
+RF" is Gm / (gdsn + gdsp + 1/RF) with RF = 900 Ω, the open-loop gain when the
+feedback resistor is the only load. "RF Cgd pole" is 1 / (2π RF Cgd).
+
+======  =======  =======  ===========  =========  ==============  ==========  ===============  ====  =========  =================
+L (µm)  Wn (µm)  Wp (µm)  Fingers n/p  I tt (mA)  I ss_cold (mA)  Gm tt (mS)  Gm ss_cold (mS)  A tt  A ss_cold  A with RF ss_cold
+======  =======  =======  ===========  =========  ==============  ==========  ===============  ====  =========  =================
+0.13    110.6    178.0    55/88        2.34       0.208           44.8        10.01            17.1  20.2       6.23
+0.15    74.3     172.7    37/86        1.93       0.236           35.0        10.00            19.9  23.3       6.49
+0.18    51.6     169.6    26/85        1.64       0.269           27.8        9.99             23.1  27.0       6.75
+0.20    44.8     170.3    22/84        1.54       0.288           25.1        10.03            24.6  28.9       6.88
+0.25    37.4     177.0    19/90        1.39       0.319           21.4        9.98             27.7  32.7       7.05
+0.30    35.2     188.0    18/96        1.32       0.342           19.5        9.98             30.5  35.6       7.17
+0.40    35.5     214.8    18/109       1.24       0.372           17.5        10.00            34.6  39.9       7.35
+0.50    37.8     244.0    19/123       1.20       0.390           16.5        9.99             38.0  43.4       7.45
+======  =======  =======  ===========  =========  ==============  ==========  ===============  ====  =========  =================
+
+======  ===========  ================  ====================  ================  ================  =========================  ==========
+L (µm)  Cgg tt (fF)  Cgg ss_cold (fF)  Cgs+Cgb ss_cold (fF)  Cgd ss_cold (fF)  fT ss_cold (GHz)  RF Cgd pole ss_cold (GHz)  σVT n (mV)
+======  ===========  ================  ====================  ================  ================  =========================  ==========
+0.13    347          302               192                   110               5.3               1.61                       1.03
+0.15    341          297               204                   94                5.4               1.89                       1.17
+0.18    365          321               237                   84                5.0               2.12                       1.28
+0.20    393          348               266                   81                4.6               2.17                       1.30
+0.25    484          433               352                   81                3.7               2.17                       1.28
+0.30    599          540               455                   85                2.9               2.08                       1.20
+0.40    882          803               708                   96                2.0               1.85                       1.03
+0.50    1228         1125              1017                  108               1.4               1.64                       0.90
+======  ===========  ================  ====================  ================  ================  =========================  ==========
+
+Consequences for the TIA
+------------------------
+
+At ss_cold the self-biased inverter sits at the nMOS threshold. At 0.13 µm the trip
+voltage (536 mV) is close to the model's vth at that bias (520 mV) and below the
+constant-current Vth (539 mV). Gm/Id is 48 1/V there, and the current is 1.88 µA/µm
+against 21.11 µA/µm at tt. Longer channels lower the nMOS
+threshold through the halo implants, from 539 mV at 0.13 µm to 360 mV at 0.5 µm at
+ss_cold. This raises the current per µm up to 0.4 µm and Gm per µm up to 0.3 µm, but
+Cgg per µm grows faster, so Gm/Cgg is highest at 0.15 µm and falls to 1.4 GHz at
+0.5 µm.
+
+The 390 fF input node leaves 190 fF for the amplifier and wiring beside the 200 fF
+photodiode. No length in the sweep meets this with 10 mS at ss_cold. The smallest Cgg
+is 297 fF (0.15 µm) and the smallest Miller-free part is 192 fF (0.13 µm), both
+before wiring. A self-biased inverter with 10 mS at ss_cold therefore cannot keep
+the input node within 390 fF, and the TIA plan must relax the Gm target, the
+capacitance budget or the bias of the core.
+
+Cgd is placed across RF in the TIA. With 900 Ω it forms a feedback pole between 1.6
+and 2.2 GHz at ss_cold for every length, below the 3.5 GHz target, so it must be
+included in the loop design. Cgd is smallest at 0.20 and 0.25 µm (81 fF).
+
+The intrinsic gain is at least 20 at ss_cold, so an open-loop gain near 5 is set by
+the load. With RF as the only load, A is 6.23 to 7.45 at ss_cold.
+
+An inverter sized at ss_cold has far more Gm at tt (35.0 mS at 0.15 µm and 44.8 mS at
+0.13 µm). Longer channels narrow the spread (16.5 mS at 0.5 µm). The TIA loop
+stability at tt must be checked with these values. The tt supply current of one such
+inverter is 1.20 to 2.34 mA, depending on length.
+
+Recommended channel length
+--------------------------
+
+L = 0.15 µm is recommended for the TIA core and the gain stages. It gives the highest
+Gm/Cgg at ss_cold and the lowest gate capacitance for 10 mS (297 fF), and it needs
+74.3 µm and 1.93 mA at tt where 0.13 µm needs 110.6 µm and 2.34 mA, with more gain
+(23.3 against 20.2 at ss_cold).
+
+At 0.15 µm the inverter for Gm = 10 mS at ss_cold has Wn = 74.3 µm in 37 fingers and
+Wp = 172.7 µm in 86 fingers (Wp/Wn = 2.324). Its nMOS σ(VT) is 1.17 mV.
+
+===================  =====  =======
+Quantity             tt     ss_cold
+===================  =====  =======
+Supply current (mA)  1.930  0.236
+Trip voltage (mV)    600    539
+Gm (mS)              34.95  10.00
+A                    19.9   23.3
+A with RF (900 Ω)    12.18  6.49
+Cgg (fF)             341.0  297.2
+Cgs+Cgb (fF)         245.2  203.8
+Cgd (fF)             95.8   93.5
+fT (GHz)             16.3   5.4
+RF Cgd pole (GHz)    1.85   1.89
+===================  =====  =======
+
+Chosen sizes
+------------
+
+The chosen sizes of each block are listed beside each device in the schematics.
+
+=====  ======  ===  =======  ======
+Block  Device  W/L  Fingers  Reason
+=====  ======  ===  =======  ======
+=====  ======  ===  =======  ======
