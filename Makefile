@@ -24,6 +24,7 @@ corners: netlists
 test: pytest signoff
 
 pytest:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

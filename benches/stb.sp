@@ -50,13 +50,14 @@ ac dec 40 1 1g
 alter iloop acmag=0
 
 * loop gain by double injection, t = (tv ti - 1) / (tv + ti + 2)
+* a failed meas keeps its old value, so each phase starts from an impossible 999
 setplot ac1
 let tv = -ac1.v(pdin)/ac1.v(tiap)
 let ti = -(1 + ac2.vtia#branch)/ac2.vtia#branch
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain = db(t)
 let phase = 180/pi*cph(t)
-meas ac tia_cross when gain=0 fall=1
+let tia_phase = 999
 meas ac tia_phase find phase when gain=0 fall=1
 let tia_pm_deg = 180 + tia_phase
 
@@ -66,7 +67,7 @@ let ti = -(1 + ac4.vcm1#branch)/ac4.vcm1#branch
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain = db(t)
 let phase = 180/pi*cph(t)
-meas ac cm1_cross when gain=0 fall=1
+let cm1_phase = 999
 meas ac cm1_phase find phase when gain=0 fall=1
 let cm1_pm_deg = 180 + cm1_phase
 
@@ -76,7 +77,7 @@ let ti = -(1 + ac6.vcm2#branch)/ac6.vcm2#branch
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain = db(t)
 let phase = 180/pi*cph(t)
-meas ac cm2_cross when gain=0 fall=1
+let cm2_phase = 999
 meas ac cm2_phase find phase when gain=0 fall=1
 let cm2_pm_deg = 180 + cm2_phase
 
@@ -86,17 +87,25 @@ let ti = -(1 + ac8.vloop#branch)/ac8.vloop#branch
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain = db(t)
 let phase = 180/pi*cph(t)
-meas ac loop_cross when gain=0 fall=1
+let loop_phase = 999
 meas ac loop_phase find phase when gain=0 fall=1
 let loop_pm_deg = 180 + loop_phase
 
-let post_pm_deg = ac3.cm1_pm_deg
-if ac5.cm2_pm_deg < post_pm_deg
-  let post_pm_deg = ac5.cm2_pm_deg
+* a loop whose gain never reaches unity has no margin to print, and its row stays unmeasured
+if ac1.tia_phase < 999
+  print ac1.tia_pm_deg
 end
-print ac1.tia_pm_deg
-print post_pm_deg
-print ac7.loop_pm_deg
-print ac3.cm1_pm_deg ac5.cm2_pm_deg
+if ac3.cm1_phase < 999
+  if ac5.cm2_phase < 999
+    let post_pm_deg = ac3.cm1_pm_deg
+    if ac5.cm2_pm_deg < post_pm_deg
+      let post_pm_deg = ac5.cm2_pm_deg
+    end
+    print post_pm_deg
+  end
+end
+if ac7.loop_phase < 999
+  print ac7.loop_pm_deg
+end
 .endc
 .end

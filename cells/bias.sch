@@ -6,8 +6,8 @@ S {}
 E {}
 T {diode for the 20 uA bias current} -40 420 0 0 0.4 0.4 {}
 T {pbias referred to vdd} 360 -120 0 0 0.4 0.4 {}
-T {steering device replica plus 12 kohm} 760 620 0 0 0.4 0.4 {}
-T {puts the steering sources about 0.24 V up} 760 660 0 0 0.4 0.4 {}
+T {steering device replica plus 10 kohm} 760 620 0 0 0.4 0.4 {}
+T {puts the steering sources about 0.2 V up} 760 660 0 0 0.4 0.4 {}
 T {fbias about 0.15 V below vdd} 1240 -120 0 0 0.4 0.4 {}
 N 20 300 20 360 {}
 N 20 240 20 270 {}
@@ -43,12 +43,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=ps l=1u w=4u ng=1 m=1 model=sg13_
 C {lab_pin.sym} 780 0 0 0 {name=l16 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 820 -60 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 60 0 1 {name=l18 sig_type=std_logic lab=sref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=ds l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=ds l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l19 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 820 300 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 240 0 1 {name=l21 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 820 360 0 1 {name=l22 sig_type=std_logic lab=sref_r}
-C {sg13g2_pr/rppd.sym} 820 500 0 0 {name=rs w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 500 0 0 {name=rs w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 470 0 0 {name=l23 sig_type=std_logic lab=sref_r}
 C {lab_pin.sym} 820 530 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 100 0 0 {name=rf w=0.5u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -20,8 +20,8 @@ T {sum within 3.5 % of 200 fF at every corner} 260 1600 0 0 0.4 0.4 {}
 T {transconductor, 8 units, l 0.13 um for speed} 1960 -200 0 0 0.4 0.4 {}
 T {load, gate at the common-mode midpoint} 3460 -200 0 0 0.4 0.4 {}
 T {so it is a diode for common mode only} 3460 -160 0 0 0.4 0.4 {}
-T {about 420 ohm} 4900 -200 0 0 0.4 0.4 {}
-T {differential gain near 1.2, pole near 4.5 GHz} 4900 -160 0 0 0.4 0.4 {}
+T {about 290 ohm} 4900 -200 0 0 0.4 0.4 {}
+T {differential gain near 1.25, pole near 5.5 GHz} 4900 -160 0 0 0.4 0.4 {}
 N 20 -60 20 0 {}
 N 20 30 20 80 {}
 N 180 -60 180 0 {}
@@ -507,38 +507,38 @@ C {sg13g2_pr/isolbox.sym} 2100 1440 0 0 {name=jd model=isolbox l=10u w=6u spicep
 C {lab_pin.sym} 2100 1380 0 0 {name=l70 sig_type=std_logic lab=dmx}
 C {lab_pin.sym} 2100 1440 0 1 {name=ljd sig_type=std_logic lab=dmx}
 C {lab_pin.sym} 2100 1500 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=agpp0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=agpp0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l72 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=agpp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=agpp1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 0 0 0 {name=l73 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=agpp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=agpp2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2300 0 0 0 {name=l74 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 0 0 0 {name=agpp3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 0 0 0 {name=agpp3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 0 0 0 {name=l75 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=agpp4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=agpp4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 0 0 0 {name=l76 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=agpp5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=agpp5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 0 0 0 {name=l77 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 0 0 0 {name=agpp6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 0 0 0 {name=agpp6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 0 0 0 {name=l78 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 0 0 0 {name=agpp7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 0 0 0 {name=agpp7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 0 0 0 {name=l79 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 3200 -60 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=agpn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=agpn0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 160 0 0 {name=l81 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 160 0 0 {name=agpn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 160 0 0 {name=agpn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 160 0 0 {name=l82 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 160 0 0 {name=agpn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 160 0 0 {name=agpn2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 160 0 0 {name=l83 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 160 0 0 {name=agpn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 160 0 0 {name=agpn3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 160 0 0 {name=l84 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 160 0 0 {name=agpn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 160 0 0 {name=agpn4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 160 0 0 {name=l85 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 160 0 0 {name=agpn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 160 0 0 {name=agpn5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 160 0 0 {name=l86 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 160 0 0 {name=agpn6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 160 0 0 {name=agpn6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 160 0 0 {name=l87 sig_type=std_logic lab=tp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 160 0 0 {name=agpn7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 160 0 0 {name=agpn7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3100 160 0 0 {name=l88 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 3200 220 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3200 80 0 1 {name=l90 sig_type=std_logic lab=g1p}
@@ -577,41 +577,41 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4620 160 0 0 {name=alpn7 l=0.13u w=0.7u ng=1 m=1 
 C {lab_pin.sym} 4600 160 0 0 {name=l107 sig_type=std_logic lab=cm1g}
 C {lab_pin.sym} 4700 220 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4700 80 0 1 {name=l109 sig_type=std_logic lab=g1p}
-C {sg13g2_pr/rppd.sym} 5000 80 0 0 {name=arp w=1u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5000 80 0 0 {name=arp w=1u l=0.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5000 50 0 0 {name=l110 sig_type=std_logic lab=g1p}
 C {lab_pin.sym} 5000 110 0 0 {name=l111 sig_type=std_logic lab=cm1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 560 0 0 {name=agnp0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 560 0 0 {name=agnp0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 560 0 0 {name=l112 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 560 0 0 {name=agnp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 560 0 0 {name=agnp1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 560 0 0 {name=l113 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 560 0 0 {name=agnp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 560 0 0 {name=agnp2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2300 560 0 0 {name=l114 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 560 0 0 {name=agnp3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 560 0 0 {name=agnp3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 560 0 0 {name=l115 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 560 0 0 {name=agnp4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 560 0 0 {name=agnp4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 560 0 0 {name=l116 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 560 0 0 {name=agnp5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 560 0 0 {name=agnp5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 560 0 0 {name=l117 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 560 0 0 {name=agnp6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 560 0 0 {name=agnp6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 560 0 0 {name=l118 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 560 0 0 {name=agnp7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 560 0 0 {name=agnp7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 560 0 0 {name=l119 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 3200 500 0 1 {name=l120 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=agnn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=agnn0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 720 0 0 {name=l121 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 720 0 0 {name=agnn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 720 0 0 {name=agnn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 720 0 0 {name=l122 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 720 0 0 {name=agnn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 720 0 0 {name=agnn2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 720 0 0 {name=l123 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 720 0 0 {name=agnn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 720 0 0 {name=agnn3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 720 0 0 {name=l124 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 720 0 0 {name=agnn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 720 0 0 {name=agnn4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 720 0 0 {name=l125 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 720 0 0 {name=agnn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 720 0 0 {name=agnn5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 720 0 0 {name=l126 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 720 0 0 {name=agnn6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 720 0 0 {name=agnn6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 720 0 0 {name=l127 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 720 0 0 {name=agnn7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 720 0 0 {name=agnn7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3100 720 0 0 {name=l128 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 3200 780 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3200 640 0 1 {name=l130 sig_type=std_logic lab=g1n}
@@ -650,6 +650,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4620 720 0 0 {name=alnn7 l=0.13u w=0.7u ng=1 m=1 
 C {lab_pin.sym} 4600 720 0 0 {name=l147 sig_type=std_logic lab=cm1g}
 C {lab_pin.sym} 4700 780 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4700 640 0 1 {name=l149 sig_type=std_logic lab=g1n}
-C {sg13g2_pr/rppd.sym} 5000 640 0 0 {name=arn w=1u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5000 640 0 0 {name=arn w=1u l=0.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5000 610 0 0 {name=l150 sig_type=std_logic lab=g1n}
 C {lab_pin.sym} 5000 670 0 0 {name=l151 sig_type=std_logic lab=cm1}

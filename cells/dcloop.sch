@@ -16,7 +16,7 @@ T {decouple the reference gate} 2060 500 0 0 0.4 0.4 {}
 T {centring sources, 100 uA into each input} 160 800 0 0 0.4 0.4 {}
 T {half the tail less 50 uA} 160 840 0 0 0.4 0.4 {}
 T {steering pair, 8 units each side, sinks from both tia inputs} 160 1280 0 0 0.4 0.4 {}
-T {about 600 ohm degeneration} 460 1400 0 0 0.4 0.4 {}
+T {about 350 ohm degeneration, wider steering range at ss_cold} 460 1400 0 0 0.4 0.4 {}
 T {tail, 15 units, 300 uA} 160 1820 0 0 0.4 0.4 {}
 N 220 -60 220 0 {}
 N 220 30 220 80 {}
@@ -334,62 +334,62 @@ C {lab_pin.sym} 2260 1000 0 0 {name=l68 sig_type=std_logic lab=pbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 1000 0 0 {name=cn4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1000 0 0 {name=l69 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2520 940 0 1 {name=l70 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1160 0 0 {name=sp0 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1160 0 0 {name=sp0 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1160 0 0 {name=l71 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 220 1160 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1160 0 0 {name=sp1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1160 0 0 {name=sp1 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1160 0 0 {name=l73 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 380 1160 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1160 0 0 {name=sp2 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1160 0 0 {name=sp2 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1160 0 0 {name=l75 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 540 1160 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 1160 0 0 {name=sp3 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1160 0 0 {name=sp3 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1160 0 0 {name=l77 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 700 1160 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1160 0 0 {name=sp4 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1160 0 0 {name=sp4 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1160 0 0 {name=l79 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 860 1160 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1160 0 0 {name=sp5 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1160 0 0 {name=sp5 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1160 0 0 {name=l81 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 1020 1160 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1160 0 0 {name=sp6 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1160 0 0 {name=sp6 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 1160 0 0 {name=l83 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 1180 1160 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1160 0 0 {name=sp7 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1160 0 0 {name=sp7 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1160 0 0 {name=l85 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 1340 1160 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 1220 0 1 {name=l87 sig_type=std_logic lab=ssp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1160 0 0 {name=sn0 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1160 0 0 {name=sn0 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1160 0 0 {name=l88 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1820 1160 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1160 0 0 {name=sn1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1160 0 0 {name=sn1 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1160 0 0 {name=l90 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1980 1160 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 1160 0 0 {name=sn2 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 1160 0 0 {name=sn2 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1160 0 0 {name=l92 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2140 1160 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1160 0 0 {name=sn3 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1160 0 0 {name=sn3 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 1160 0 0 {name=l94 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2300 1160 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1160 0 0 {name=sn4 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1160 0 0 {name=sn4 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1160 0 0 {name=l96 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2460 1160 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1160 0 0 {name=sn5 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1160 0 0 {name=sn5 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 1160 0 0 {name=l98 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2620 1160 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2760 1160 0 0 {name=sn6 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 1160 0 0 {name=sn6 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 1160 0 0 {name=l100 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2780 1160 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 1160 0 0 {name=sn7 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 1160 0 0 {name=sn7 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 1160 0 0 {name=l102 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2940 1160 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 1220 0 1 {name=l104 sig_type=std_logic lab=ssn}
 C {lab_pin.sym} 1400 1080 0 1 {name=l105 sig_type=std_logic lab=pdin}
 C {lab_pin.sym} 3000 1080 0 1 {name=l106 sig_type=std_logic lab=dmin}
-C {sg13g2_pr/rppd.sym} 400 1440 0 0 {name=rsp w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1440 0 0 {name=rsp w=1u l=1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1410 0 0 {name=l107 sig_type=std_logic lab=ssp}
 C {lab_pin.sym} 400 1470 0 0 {name=l108 sig_type=std_logic lab=st}
-C {sg13g2_pr/rppd.sym} 2000 1440 0 0 {name=rsn w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 1440 0 0 {name=rsn w=1u l=1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1410 0 0 {name=l109 sig_type=std_logic lab=ssn}
 C {lab_pin.sym} 2000 1470 0 0 {name=l110 sig_type=std_logic lab=st}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=st0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -7,8 +7,8 @@ E {}
 T {transconductor, 8 units, l 0.13 um for speed} -40 -200 0 0 0.4 0.4 {}
 T {load, gate at the common-mode midpoint} 1460 -200 0 0 0.4 0.4 {}
 T {so it is a diode for common mode only} 1460 -160 0 0 0.4 0.4 {}
-T {about 420 ohm} 2900 -200 0 0 0.4 0.4 {}
-T {differential gain near 1.2, pole near 4.5 GHz} 2900 -160 0 0 0.4 0.4 {}
+T {about 290 ohm} 2900 -200 0 0 0.4 0.4 {}
+T {differential gain near 1.25, pole near 5.5 GHz} 2900 -160 0 0 0.4 0.4 {}
 N 20 -60 20 0 {}
 N 20 30 20 80 {}
 N 180 -60 180 0 {}
@@ -241,38 +241,38 @@ C {ipin.sym} -700 80 0 0 {name=p5 lab=cmg}
 C {opin.sym} 3800 0 0 0 {name=p6 lab=outp}
 C {opin.sym} 3800 40 0 0 {name=p7 lab=outn}
 C {opin.sym} 3800 80 0 0 {name=p8 lab=cm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=bgpp0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=bgpp0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=bgpp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=bgpp1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 0 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=bgpp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=bgpp2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 0 0 0 {name=l11 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=bgpp3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=bgpp3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 0 0 0 {name=l12 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=bgpp4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=bgpp4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 0 0 0 {name=l13 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=bgpp5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=bgpp5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=bgpp6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=bgpp6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 0 0 0 {name=l15 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=bgpp7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=bgpp7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1200 -60 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=bgpn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=bgpn0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l18 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 160 0 0 {name=bgpn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 160 0 0 {name=bgpn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 160 0 0 {name=l19 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 0 {name=bgpn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 0 {name=bgpn2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 160 0 0 {name=l20 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 160 0 0 {name=bgpn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 160 0 0 {name=bgpn3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 160 0 0 {name=l21 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 160 0 0 {name=bgpn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 160 0 0 {name=bgpn4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 160 0 0 {name=l22 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=bgpn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=bgpn5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 160 0 0 {name=l23 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 160 0 0 {name=bgpn6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 160 0 0 {name=bgpn6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 160 0 0 {name=l24 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 160 0 0 {name=bgpn7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 160 0 0 {name=bgpn7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 160 0 0 {name=l25 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1200 220 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 80 0 1 {name=l27 sig_type=std_logic lab=outp}
@@ -311,41 +311,41 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2620 160 0 0 {name=blpn7 l=0.13u w=0.7u ng=1 m=1 
 C {lab_pin.sym} 2600 160 0 0 {name=l44 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 2700 220 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2700 80 0 1 {name=l46 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 3000 80 0 0 {name=brp w=1u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 80 0 0 {name=brp w=1u l=0.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 50 0 0 {name=l47 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3000 110 0 0 {name=l48 sig_type=std_logic lab=cm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=bgnp0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=bgnp0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 560 0 0 {name=l49 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 560 0 0 {name=bgnp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 560 0 0 {name=bgnp1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 560 0 0 {name=l50 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 560 0 0 {name=bgnp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 560 0 0 {name=bgnp2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 560 0 0 {name=l51 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 560 0 0 {name=bgnp3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 560 0 0 {name=bgnp3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 560 0 0 {name=l52 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 560 0 0 {name=bgnp4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 560 0 0 {name=bgnp4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 560 0 0 {name=l53 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 560 0 0 {name=bgnp5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 560 0 0 {name=bgnp5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 560 0 0 {name=l54 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 560 0 0 {name=bgnp6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 560 0 0 {name=bgnp6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 560 0 0 {name=l55 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 560 0 0 {name=bgnp7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 560 0 0 {name=bgnp7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 560 0 0 {name=l56 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1200 500 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=bgnn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=bgnn0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 720 0 0 {name=l58 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 720 0 0 {name=bgnn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 720 0 0 {name=bgnn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 720 0 0 {name=l59 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=bgnn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=bgnn2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 720 0 0 {name=l60 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 720 0 0 {name=bgnn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 720 0 0 {name=bgnn3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 720 0 0 {name=l61 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=bgnn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=bgnn4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 720 0 0 {name=l62 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=bgnn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=bgnn5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 720 0 0 {name=l63 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=bgnn6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=bgnn6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 720 0 0 {name=l64 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 720 0 0 {name=bgnn7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 720 0 0 {name=bgnn7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 720 0 0 {name=l65 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1200 780 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 640 0 1 {name=l67 sig_type=std_logic lab=outn}
@@ -384,6 +384,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2620 720 0 0 {name=blnn7 l=0.13u w=0.7u ng=1 m=1 
 C {lab_pin.sym} 2600 720 0 0 {name=l84 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 2700 780 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2700 640 0 1 {name=l86 sig_type=std_logic lab=outn}
-C {sg13g2_pr/rppd.sym} 3000 640 0 0 {name=brn w=1u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 640 0 0 {name=brn w=1u l=0.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 610 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3000 670 0 0 {name=l88 sig_type=std_logic lab=cm}

@@ -2,10 +2,10 @@ Device sizing
 =============
 
 The TIA core and the gain stages of funtia are self-biased CMOS inverters of
-``sg13_lv_nmos`` and ``sg13_lv_pmos`` with a channel length of 0.15 µm. This page
-holds the device and inverter figures from which that length and the widths are
-drawn, for eight channel lengths at the tt and ss_cold corners. It is a design aid
-and takes no part in sign-off.
+``sg13_lv_nmos`` and ``sg13_lv_pmos``. This page holds the device and inverter
+figures from which their lengths and widths were drawn, for eight channel lengths at
+the tt and ss_cold corners, and the sizes chosen for the first cut of the channel. It
+is a design aid and takes no part in sign-off.
 
 Testbench
 ---------
@@ -167,10 +167,10 @@ An inverter sized at ss_cold has far more Gm at tt (35.0 mS at 0.15 µm and 44.8
 stability at tt must be checked with these values. The tt supply current of one such
 inverter is 1.20 to 2.34 mA, depending on length.
 
-Recommended channel length
---------------------------
+Length for a Gm of 10 mS at ss_cold
+-----------------------------------
 
-L = 0.15 µm is recommended for the TIA core and the gain stages. It gives the highest
+For an inverter sized at ss_cold, L = 0.15 µm gives the highest
 Gm/Cgg at ss_cold and the lowest gate capacitance for 10 mS (297 fF), and it needs
 74.3 µm and 1.93 mA at tt where 0.13 µm needs 110.6 µm and 2.34 mA, with more gain
 (23.3 against 20.2 at ss_cold).
@@ -196,9 +196,31 @@ RF Cgd pole (GHz)    1.85   1.89
 Chosen sizes
 ------------
 
-The chosen sizes of each block are listed beside each device in the schematics.
+An inverter sized for 10 mS at ss_cold puts about 340 fF of gate capacitance on the
+input node at tt, which alone would hold the tt bandwidth well below the 1.75 GHz
+limit. The first cut is therefore sized at tt, where the bandwidth was set by
+simulation of the whole channel, and the TIA runs at L = 0.18 µm, where the threshold
+at ss_cold is lower than at 0.13 µm. The cost is the ss_cold corner, where the
+inverters sit below threshold and the transimpedance and bandwidth fall far below
+their limits (``signoff/pending``). Forward bias of the pMOS wells and a larger TIA
+at 0.15 µm are the next steps there.
 
-=====  ======  ===  =======  ======
-Block  Device  W/L  Fingers  Reason
-=====  ======  ===  =======  ======
-=====  ======  ===  =======  ======
+Simulated at tt with the whole channel (``benches/ac.sp``), the TIA alone gives
+58.3 dBOhm and 2.4 GHz, and its bandwidth hardly moves with width between 16 µm and
+40 µm of nMOS, because its own Cgg and Cgd grow with Gm.
+
+===========  ================  ==================  =======  =====================================
+Block        Device            W/L (µm)            Units    Reason
+===========  ================  ==================  =======  =====================================
+core         TIA nMOS          3/0.18, ng=2        8        Gm near 13 mS at tt, lower Vth at 0.18
+core         TIA pMOS          6/0.18, ng=4        8        trip near 0.6 V at tt
+core         RF                rppd 1/3.5          1        about 970 Ohm
+core         dummy MOS         pMOS 2/1            8        77 fF in depletion at tt
+core         dummy MIM         cap_cmim 8.2x8.2    1        about 103 fF
+gain stages  transconductor    1.5/0.13, 3/0.13    8 + 8    gain near 1.25 with pole near 5.5 GHz
+gain stages  load inverter     0.7/0.13, 1.4/0.13  8 + 8    diode for common mode only
+gain stages  feedback          rppd 1/0.75         1        about 290 Ohm
+dcloop       steering pair     3/0.25              8        wider steering range at ss_cold
+dcloop       OTA input pair    2/4                 4        low Vth at 0.5 V input level
+outbuf       follower          2.5/0.13            8        about 300 uA, 10 GHz on 50 fF
+===========  ================  ==================  =======  =====================================

@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix or the state it was
+left in.
+
+Dummy capacitor in depletion
+----------------------------
+
+The dummy's pMOS capacitor, gate at vpd and n-well at the dummy node, sees only 0.56 V to 0.7 V of
+gate-to-well voltage. That is below its flat-band voltage, so it works in depletion and not in accumulation.
+Its capacitance falls 22 % at ss_cold and rises 14 % at ff_cold, more than the cap_cmim moves the other way.
+The mix was set from simulation at the four corners: 8 pMOS units of 2 um by 1 um (77 fF at tt), 103 fF of
+cap_cmim and the n-well junction (20 fF). The sum stays within 3.5 % of 200 fF at every corner, where a
+70 % MOS share would have been 6 % off at ss_cold.
+
+N-well junction refused as a kit subcircuit
+-------------------------------------------
+
+The n-well junction was first drawn as the kit's ``ddnwpsub`` diode, which the sign-off tool rejects as a
+subcircuit missing from the cell. It is now the kit's ``isolbox`` with its inner p-well terminal tied to the
+n-well, which shorts the inner diode and leaves the same n-well to substrate junction.
+
+Transimpedance collapse at ss_cold
+----------------------------------
+
+At ss_cold (1.08 V, -40 C) the self-biased inverters sit below threshold. The TIA keeps most of its
+transimpedance because RF sets it, but each gain stage's Gm falls about ten times while its resistive load
+stays, so the differential transimpedance drops from 60 dBOhm at tt to 36 dBOhm. The gain and bandwidth rows
+stay open at ss_cold and ss_hot. The next attempts are forward bias of the pMOS wells from the bias cell,
+referenced to vdd, and a gain stage whose differential load scales with the inverter's own Gm.
+
+TIA bandwidth independent of width
+----------------------------------
+
+With the whole channel at tt, the TIA stayed near 2.4 GHz for nMOS widths from 16 um to 40 um, and wider
+devices were slower, because Cgg and Cgd grow with Gm. The bandwidth was recovered in the post-amplifier
+instead: wider transconductors (1.5 um and 3 um units) with a 290 Ohm feedback resistor give a pole near
+5.5 GHz at the same gain. The channel then reaches 1.79 GHz at tt with 200 uA.
+
+Supply leak without mismatch
+----------------------------
+
+Even with no mismatch, the supply gain at tt was -34 dB at 1 MHz. The offset loop left about 2 mV between
+the TIA outputs, so the two halves of each later stage sat at different input levels, and an inverter's
+supply gain depends on its input level. With mismatch the same mechanism, carried by random offsets,
+reaches -10 dB at ff_cold. The supply rejection row stays open.
+
+Offset loop out of range at ss_cold
+-----------------------------------
+
+At ss_cold with 200 uA the OTA output ran into its upper limit before the steering pair had moved 250 uA to
+the photodiode side, so the loop gain never reached unity and the stability testbench found no crossing.
+The steering pair was made wider (3 um units) with less degeneration (about 350 Ohm), and its reference was
+lowered by 40 mV. The loop now crosses unity at every corner with at least 91 degrees of margin.
+
+PRBS run shorter than the measurement
+-------------------------------------
+
+The first PRBS testbench stopped at 103 ns, short of the second pattern period plus the 2 ns delay scan of
+the eye measurement, which refused the file. The run now ends at 104.5 ns.
