@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix or the state it was
-left in.
+left in. The figures come from ``signoff sim`` runs of the testbench named in the entry (``ac`` unless
+another is named) on the schematic.
 
 Dummy capacitor in depletion
 ----------------------------
@@ -41,16 +42,16 @@ instead: wider transconductors (1.5 um and 3 um units) with a 290 Ohm feedback r
 Supply leak without mismatch
 ----------------------------
 
-Even with no mismatch, the supply gain at tt was -34 dB at 1 MHz. The offset loop left about 2 mV between
+Even with no mismatch (``psrr`` with ``--samples 0``), the supply gain at tt was -34 dB at 1 MHz. The offset loop left about 2 mV between
 the TIA outputs, so the two halves of each later stage sat at different input levels, and an inverter's
 supply gain depends on its input level. With mismatch the same mechanism, carried by random offsets,
-reaches -10 dB at ff_cold. The supply rejection row stays open.
+reaches -9 dB at ff_cold in the worst of 30 samples. The supply rejection row stays open.
 
 Offset loop out of range at ss_cold
 -----------------------------------
 
 At ss_cold with 200 uA the OTA output ran into its upper limit before the steering pair had moved 250 uA to
-the photodiode side, so the loop gain never reached unity and the stability testbench found no crossing.
+the photodiode side, so the loop gain never reached unity and the ``stb`` testbench found no crossing.
 The steering pair was made wider (3 um units) with less degeneration (about 350 Ohm), and its reference was
 lowered by 40 mV. The loop now crosses unity at every corner with at least 91 degrees of margin.
 
