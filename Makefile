@@ -7,27 +7,29 @@ CORNER_BENCHES := ac noise prbs psrr offset stb startup
 
 include cells/Makefile.xschem
 
-.PHONY: all typ corners test pytest signoff core model eye clean
+.PHONY: all deps typ corners test pytest signoff core model eye clean
 
 all: netlists
 
-typ: netlists
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+typ: deps netlists
 	@for bench in $(TYP_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-corners: netlists
+corners: deps netlists
 	@for bench in $(CORNER_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; \
 	done
 
 test: pytest signoff
 
-pytest:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: deps netlists
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

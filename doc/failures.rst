@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix or the state it was
-left in. The figures come from ``signoff sim`` runs of the testbench named in the entry (``ac`` unless
-another is named) on the schematic.
+left in. The capacitances of the first entry, the TIA-only bandwidths of the fourth and the node voltages of the fifth
+and sixth come from short scratch decks run during design (the cell alone with the kit's corner models),
+which are not kept in the project. The other figures come from ``signoff sim`` runs of the testbench named
+in the entry (``ac`` unless another is named) on the schematic.
 
 Dummy capacitor in depletion
 ----------------------------

@@ -205,17 +205,18 @@ inverters sit below threshold and the transimpedance and bandwidth fall far belo
 their limits (``signoff/pending``). Forward bias of the pMOS wells and a larger TIA
 at 0.15 µm are the next steps there.
 
-Simulated at tt with the whole channel (``benches/ac.sp``), the TIA alone gives
-58.3 dBOhm and 2.4 GHz, and its bandwidth hardly moves with width between 16 µm and
-40 µm of nMOS, because its own Cgg and Cgd grow with Gm.
+A scratch deck of the core cell alone at tt, with the photodiode model and 50 fF on
+each gain-stage output (not kept in the project), gave 58.3 dBOhm and 2.4 GHz for
+the TIA. Its bandwidth hardly moved with nMOS width between 16 µm and 40 µm,
+because the TIA's own Cgg and Cgd grow with Gm.
 
 ===========  ================  ==================  =======  =====================================
 Block        Device            W/L (µm)            Units    Reason
 ===========  ================  ==================  =======  =====================================
-core         TIA nMOS          3/0.18, ng=2        8        Gm near 13 mS at tt, lower Vth at 0.18
+core         TIA nMOS          3/0.18, ng=2        8        about 13 mS at tt by the table above, lower Vth
 core         TIA pMOS          6/0.18, ng=4        8        trip near 0.6 V at tt
 core         RF                rppd 1/3.5          1        about 970 Ohm
-core         dummy MOS         pMOS 2/1            8        77 fF in depletion at tt
+core         dummy MOS         pMOS 2/1            8        about 77 fF at tt, in depletion
 core         dummy MIM         cap_cmim 8.2x8.2    1        about 103 fF
 gain stages  transconductor    1.5/0.13, 3/0.13    8 + 8    gain near 1.25 with pole near 5.5 GHz
 gain stages  load inverter     0.7/0.13, 1.4/0.13  8 + 8    diode for common mode only
