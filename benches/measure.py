@@ -132,7 +132,10 @@ def measure_ac(folder):
     if lo is None:
         raise Failure(f"{path}: zt never lies 3 dB below its 100 MHz value down to {f[0]:g} Hz, the sweep does not reach the low corner")
 
-    return [("zt_dbohm", ref), ("bw_ghz", 10 ** hi / 1e9), ("f_low_khz", 10 ** lo / 1e3)]
+    # peaking anywhere in the sweep, so loop peaking near the low corner counts too
+    peak = float(db.max()) - ref
+
+    return [("zt_dbohm", ref), ("bw_ghz", 10 ** hi / 1e9), ("f_low_khz", 10 ** lo / 1e3), ("zt_peak_db", max(peak, 0.0))]
 
 
 def window_mean(t, y, a, b):

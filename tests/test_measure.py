@@ -120,7 +120,7 @@ def crossing_reference(mag, f_from, f_to):
 def check_ac(case, mag, freq=FREQ):
     folder = write_table(case, "ac.txt", {"frequency": freq, "zt": mag(freq)})
     got = ok("ac", folder)
-    assert list(got) == ["zt_dbohm", "bw_ghz", "f_low_khz"]
+    assert list(got) == ["zt_dbohm", "bw_ghz", "f_low_khz", "zt_peak_db"]
     zt = 20 * math.log10(mag(np.array([100e6]))[0])
     bw = crossing_reference(mag, 100e6, 1e11)
     fl = crossing_reference(mag, 100e6, 1e3)
@@ -176,6 +176,41 @@ def test_ac_shallow_dip_below_takes_corner():
 
     got = check_ac("ac_dip_below_shallow", mag)
     assert got["f_low_khz"] == pytest.approx(150.0, rel=2e-2)
+
+
+def resonance(f, f0, q):
+    x = f / f0
+    return 1 / np.sqrt((1 - x**2) ** 2 + (x / q) ** 2)
+
+
+def resonance_high_pass(f, f0, q):
+    x = f / f0
+    return x**2 / np.sqrt((1 - x**2) ** 2 + (x / q) ** 2)
+
+
+def test_ac_no_peaking():
+    # the flat top of a first-order band pass lies 0.01 dB above its 100 MHz value
+    got = check_ac("ac_single_pole", bandpass)
+    assert got["zt_peak_db"] == pytest.approx(0.0102, abs=2e-3)
+
+
+def test_ac_peaking_high():
+    # a second-order low pass with q = 1 peaks by 1.25 dB near 0.71 f0
+    got = check_ac("ac_peak_high", lambda f: 1000 * bandpass(f, f_high=1e12, gain=1) * resonance(f, 3e9, 1.0))
+    assert got["zt_peak_db"] == pytest.approx(1.249, abs=0.02)
+
+
+def test_ac_peaking_takes_larger_of_two():
+    def low_larger(f):
+        return 1000 * bandpass(f, f_high=1e12, gain=1) * resonance(f, 3e9, 0.8) * resonance_high_pass(f, 1e6, 2.0)
+
+    def high_larger(f):
+        return 1000 * bandpass(f, f_high=1e12, gain=1) * resonance(f, 3e9, 2.0) * resonance_high_pass(f, 1e6, 0.8)
+
+    # q = 2 peaks by 6.3 dB, q = 0.8 by 0.35 dB
+    for case, mag in (("ac_peak_low_larger", low_larger), ("ac_peak_high_larger", high_larger)):
+        got = check_ac(case, mag)
+        assert got["zt_peak_db"] == pytest.approx(6.3, abs=0.1)
 
 
 def test_ac_sweep_misses_low_corner():
@@ -288,7 +323,7 @@ def test_folder_from_environment():
     folder = broken("env_folder", SMALL_AC)
     proc, figures = run("ac", None, env={"SIGNOFF_DIR": str(folder)})
     assert proc.returncode == 0, proc.stderr
-    assert set(figures) == {"zt_dbohm", "bw_ghz", "f_low_khz"}
+    assert set(figures) == {"zt_dbohm", "bw_ghz", "f_low_khz", "zt_peak_db"}
 
 
 # prbs
