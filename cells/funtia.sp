@@ -9,7 +9,7 @@ xchannel vdd vss vpd pdin ibias outp outn pdin cm1 cm1 cm2 cm2 integ integ funti
 .subckt funtia_open vdd vss vpd pdin ibias outp outn tiap cm1 cm1g cm2 cm2g integ steer
 xcore vdd vss vpd pdin dmin tiap dmin tp tn cm1 cm1g g1p g1n core
 xgain vdd vss g1p g1n g2p g2n cm2 cm2g gain
-xloop vdd vss pdin dmin tp tn integ steer ibias pbias sref dcloop
+xloop vdd vss pdin dmin g2p g2n integ steer ibias pbias sref dcloop
 xout vdd vss g2n g2p outp outn ibias fbias outbuf
 xbias vdd vss ibias pbias fbias sref bias
 
