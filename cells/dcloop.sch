@@ -294,7 +294,7 @@ C {lab_pin.sym} 2820 370 0 1 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 400 0 0 {name=l206 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2820 430 0 1 {name=l207 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2820 400 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=ob1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=ob1 l=3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 1 {name=l209 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2780 600 0 0 {name=l210 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2820 630 0 1 {name=l211 sig_type=std_logic lab=ot}
