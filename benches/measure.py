@@ -190,29 +190,34 @@ def measure_prbs(folder):
     ]
 
 
+def settling(t, v, ramp_end, band, path, name):
+    outside = np.flatnonzero(np.abs(v) > band)
+    if outside.size and outside[-1] == len(v) - 1:
+        raise Failure(
+            f"{path}: not settled, abs({name}) is {abs(v[-1]) * 1e3:g} mV at the last point "
+            f"({t[-1] * 1e6:g} us), outside the {band * 1e3:g} mV band"
+        )
+    if not outside.size:
+        return 0.0
+    i = outside[-1]
+    level = band if v[i] > 0 else -band
+    enter = t[i] + (v[i] - level) / (v[i] - v[i + 1]) * (t[i + 1] - t[i])
+    return max(0.0, enter - ramp_end)
+
+
 def measure_startup(folder, ramp_end, band):
     path = folder / "startup.txt"
     if band <= 0:
         raise Failure(f"band must be positive, got {band:g} V")
-    tab = read_table(path, ["time", "vdiff"])
-    t, v = tab["time"], tab["vdiff"]
+    tab = read_table(path, ["time", "vdiff", "vg2"])
+    t = tab["time"]
     if t[0] > ramp_end:
         raise Failure(f"{path}: starts at {t[0] * 1e6:g} us, after the ramp end at {ramp_end * 1e6:g} us")
     if t[-1] <= ramp_end:
         raise Failure(f"{path}: ends at {t[-1] * 1e6:g} us, not after the ramp end at {ramp_end * 1e6:g} us")
-    outside = np.flatnonzero(np.abs(v) > band)
-    if outside.size and outside[-1] == len(v) - 1:
-        raise Failure(
-            f"{path}: not settled, abs(vdiff) is {abs(v[-1]) * 1e3:g} mV at the last point "
-            f"({t[-1] * 1e6:g} us), outside the {band * 1e3:g} mV band"
-        )
-    settle = 0.0
-    if outside.size:
-        i = outside[-1]
-        level = band if v[i] > 0 else -band
-        enter = t[i] + (v[i] - level) / (v[i] - v[i + 1]) * (t[i + 1] - t[i])
-        settle = max(0.0, enter - ramp_end)
-    return [("settle_us", settle * 1e6)]
+    settle = settling(t, tab["vdiff"], ramp_end, band, path, "vdiff")
+    settle_g2 = settling(t, tab["vg2"], ramp_end, band, path, "vg2")
+    return [("settle_us", settle * 1e6), ("settle_g2_us", settle_g2 * 1e6)]
 
 
 def fmt_time(seconds):
@@ -251,7 +256,7 @@ def main(argv=None):
         p.add_argument("--dir", help="run folder with the tables, default $SIGNOFF_DIR")
         if mode == "startup":
             p.add_argument("--ramp-end", type=float, default=1e-6, help="end of the supply ramp in s")
-            p.add_argument("--band", type=float, default=0.02, help="settling band of abs(vdiff) in V")
+            p.add_argument("--band", type=float, default=0.02, help="settling band of abs(vdiff) and abs(vg2) in V")
     modes.add_parser("pwl")
     args = parser.parse_args(argv)
     name = f"measure.py {args.mode}"

@@ -28,6 +28,11 @@ let signal_out = ac1.v(outp) - ac1.v(outn)
 let ratio = db(mag(out)/mag(v(vdd)))
 meas ac psrr_db max ratio from=1meg to=1g
 
+* frequency of the worst point, the sweep spans exactly 1 MHz to 1 GHz
+let worst = ratio ge vecmax(ratio)
+let psrr_freq_mhz = vecmax(real(frequency)*worst)/1e6
+print psrr_freq_mhz
+
 * each stage's own leak, carried to the output by the gain that follows it
 let leak_tia = db(mag(tia*signal_out/signal_tia)/mag(v(vdd)))
 let leak_gain1 = db(mag((gain1 - tia*signal_gain1/signal_tia)*signal_out/signal_gain1)/mag(v(vdd)))

@@ -7,11 +7,12 @@ ipd vpd pdx dc {iavg}
 
 .control
 set num_threads=1
-save outp outn
+save outp outn xdut.xchannel.g2p xdut.xchannel.g2n
 tran 2n 40u 0 5n
 let vdiff = v(outp) - v(outn)
+let vg2 = v(xdut.xchannel.g2p) - v(xdut.xchannel.g2n)
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt vdiff
+wrdata startup.txt vdiff vg2
 .endc
 .end

@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 BIT = 400e-12
 T0 = 200e-12
 SCAN_STEP = 2e-12
-FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9.]+(?:e[-+][0-9]+)?)$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+][0-9]+)?)$")
 
 
 # helpers
@@ -436,16 +436,18 @@ def test_prbs_missing_column():
 
 # startup
 
-def startup_case(case, t, v):
-    return write_table(case, "startup.txt", {"time": t, "vdiff": v})
+def startup_case(case, t, v, g2=None):
+    g2 = 0.002 + 0 * t if g2 is None else g2
+    return write_table(case, "startup.txt", {"time": t, "vdiff": v, "vg2": g2})
 
 
 def test_startup_exponential():
     t = np.linspace(0, 40e-6, 2001)
     v = np.where(t < 1e-6, 0.3 * t / 1e-6, 0.3 * np.exp(-(t - 1e-6) / 2e-6))
     got = ok("startup", startup_case("startup_exponential", t, v))
-    assert list(got) == ["settle_us"]
+    assert list(got) == ["settle_us", "settle_g2_us"]
     assert got["settle_us"] == pytest.approx(2 * math.log(0.3 / 0.02), rel=1e-2)
+    assert got["settle_g2_us"] == 0
 
 
 def test_startup_never_settles():
@@ -461,9 +463,13 @@ def triangles(t, pulses):
     return v
 
 
+def pulse_grid(pulses):
+    return np.unique(np.r_[np.linspace(0, 40e-6, 401),
+                           [p[0] for p in pulses], [p[0] + p[1] / 2 for p in pulses], [p[0] + p[1] for p in pulses]])
+
+
 def startup_pulses(case, pulses):
-    t = np.unique(np.r_[np.linspace(0, 40e-6, 401),
-                        [p[0] for p in pulses], [p[0] + p[1] / 2 for p in pulses], [p[0] + p[1] for p in pulses]])
+    t = pulse_grid(pulses)
     return startup_case(case, t, triangles(t, pulses))
 
 
@@ -493,6 +499,53 @@ def test_startup_options():
     got = ok("startup", folder, "--ramp-end", "2e-6", "--band", "0.105")
     # 5 mV + 200 mV peak falls to 105 mV half way down
     assert got["settle_us"] == pytest.approx(5.5 - 2.0, rel=1e-3)
+
+
+def test_startup_gain2_exponential():
+    t = np.linspace(0, 40e-6, 4001)
+    v = np.where(t < 1e-6, 0.3 * t / 1e-6, 0.3 * np.exp(-(t - 1e-6) / 2e-6))
+    g2 = np.where(t < 1e-6, -0.5 * t / 1e-6, -0.5 * np.exp(-(t - 1e-6) / 3e-6))
+    got = ok("startup", startup_case("startup_g2_exponential", t, v, g2))
+    assert got["settle_us"] == pytest.approx(2 * math.log(0.3 / 0.02), rel=1e-2)
+    assert got["settle_g2_us"] == pytest.approx(3 * math.log(0.5 / 0.02), rel=1e-2)
+
+
+@pytest.mark.parametrize("order", ["output_late", "g2_late"])
+def test_startup_each_column_in_both_orders(order):
+    early, late = [(3e-6, 2e-6, 0.1)], [(12e-6, 2e-6, -0.1)]
+    out, g2 = (late, early) if order == "output_late" else (early, late)
+    t = pulse_grid(early + late)
+    got = ok("startup", startup_case(f"startup_{order}", t, triangles(t, out), triangles(t, g2)))
+    # 5 mV + 100 mV peak falls to 20 mV at 85/100 of its falling half
+    # 5 mV - 100 mV peak rises to -20 mV at 75/100 of its rising back half
+    first = 4e-6 + 0.85e-6 - 1e-6
+    second = 13e-6 + 0.75e-6 - 1e-6
+    expected = (second, first) if order == "output_late" else (first, second)
+    assert got["settle_us"] == pytest.approx(expected[0] * 1e6, rel=1e-3)
+    assert got["settle_g2_us"] == pytest.approx(expected[1] * 1e6, rel=1e-3)
+
+
+def test_startup_gain2_never_settles():
+    t = np.linspace(0, 40e-6, 2001)
+    g2 = 0.05 + 0 * t
+    message = fails("startup", startup_case("startup_g2_unsettled", t, 0 * t, g2), "not settled")
+    assert "vg2" in message
+
+
+def test_startup_missing_gain2_column():
+    t = np.linspace(0, 40e-6, 101)
+    folder = write_table("startup_no_g2", "startup.txt", {"time": t, "vdiff": 0 * t})
+    fails("startup", folder, "missing column 'vg2'")
+
+
+def test_startup_garbled_gain2():
+    t = np.linspace(0, 40e-6, 101)
+    folder = startup_case("startup_g2_garbled", t, 0 * t)
+    lines = (folder / "startup.txt").read_text().splitlines()
+    fields = lines[40].split()
+    lines[40] = " " + " ".join(fields[:2] + ["1.0e-0x3"])
+    write_text("startup_g2_garbled", "startup.txt", "\n".join(lines) + "\n")
+    fails("startup", folder, "not a number")
 
 
 # pwl
