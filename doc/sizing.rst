@@ -222,6 +222,54 @@ gain stages  transconductor    1.5/0.13, 3/0.13    8 + 8    gain near 1.25 with 
 gain stages  load inverter     0.7/0.13, 1.4/0.13  8 + 8    diode for common mode only
 gain stages  feedback          rppd 1/0.75         1        about 290 Ohm
 dcloop       steering pair     3/0.25              8        wider steering range at ss_cold
-dcloop       OTA input pair    2/4                 4        low Vth at 0.5 V input level
+dcloop       OTA input pair    2/4                 8        low Vth at the gain 2 output level, see below
 outbuf       follower          2.5/0.13            8        about 300 uA, 10 GHz on 50 fF
 ===========  ================  ==================  =======  =====================================
+
+Offset cancellation loop
+------------------------
+
+The loop senses the gain 2 outputs (g2p, g2n) through 21 kOhm of rppd each, which
+keeps the OTA gate capacitance off the signal path. The photodiode side passes three
+inverting stages up to g2p, the same parity as the TIA output tp, so the loop sign
+did not change when the sense point moved. The OTA output drives the photodiode-side
+steering gate (steer), and the dummy-side gate (gref) is held at sref through rg and
+decoupled by cg. The integrating capacitor ci sits between the two gates, so an empty
+capacitor starts the pair balanced and both gates carry the same supply ripple. With
+light the photodiode-side gate rises, which also lifts the steering sources and keeps
+the steering tail out of triode.
+
+The OTA is a five-transistor OTA with an nMOS cascode in each branch. A plain pair
+with rppd degeneration and long devices stopped at a DC gain of 30 to 80 at every
+corner, because the input devices carry about 0.3 uA each and their own output
+resistance sets the gain whatever the degeneration. The cascode gate is one diode
+drop above the tail node (ob1 from a 0.2 uA pbias source), so it follows the input
+common mode, which moves by about 0.2 V with photocurrent in the present gain stages.
+The pMOS mirror is 16 um long, and its output resistance then sets the gain as long as
+the output stays about 0.25 V below vdd.
+
+==========  ===============  ================  =====  ============================================
+Block       Device           Size (µm)         Units  Reason
+==========  ===============  ================  =====  ============================================
+OTA         input pair       2/4               8 + 8  low Vth at the gain 2 output level
+OTA         degeneration     rppd 0.5/225      1 + 1  about 117 kOhm, Gm near 4 uS
+OTA         cascodes         2/1               8 + 8  DC gain above 300 where the mirror has room
+OTA         mirror           1/16              8 + 8  output resistance at 0.3 uA
+OTA         tail             0.5/10            1      0.6 uA to 0.9 uA from nbias
+OTA         cascode bias     0.15/4 and 0.2/3  1 + 1  pbias source and diode onto the tail node
+OTA         input isolation  rppd 0.5/40       1 + 1  about 21 kOhm ahead of each OTA input
+integrator  ci               cap_cmim 56 x 56  1      4.7 pF between the steering gates
+integrator  rg               rppd 0.5/8        1      reference gate from sref
+integrator  cg               cap_cmim 20 x 20  1      0.6 pF on the reference gate
+centring    pMOS sources     2.5/1             8 + 8  12.5 uA per unit from pbias, 100 uA per side
+steering    pair             3/0.25            8 + 8  unchanged from the first cut
+steering    degeneration     rppd 1/1          1 + 1  unchanged
+steering    tail             2/1               15     unchanged
+==========  ===============  ================  =====  ============================================
+
+The loop corner follows Gm/ci times the steering transconductance, RF and the gain of
+the two post-amplifier stages. The capacitor was sized for stages of 1.3 to 1.6 each,
+judged at tt with the present stages (1.25 each at tt), so the loop corner at tt is
+about 0.6 of the 500 kHz limit with room for the larger gain of the new stages. The
+AC coupling into the followers (about 96 kHz) keeps the low corner above 60 kHz at
+every corner on its own.
