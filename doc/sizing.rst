@@ -269,7 +269,20 @@ steering    tail             2/1               15     unchanged
 
 The loop corner follows Gm/ci times the steering transconductance, RF and the gain of
 the two post-amplifier stages. The capacitor was sized for stages of 1.3 to 1.6 each,
-judged at tt with the present stages (1.25 each at tt), so the loop corner at tt is
-about 0.6 of the 500 kHz limit with room for the larger gain of the new stages. The
+judged at tt with the present stages (1.25 each at tt), so the low corner at tt
+(162 kHz) leaves room for the larger gain of the ratio stages. The
 AC coupling into the followers (about 96 kHz) keeps the low corner above 60 kHz at
 every corner on its own.
+
+The figures below are from ``signoff sim signoff/funtia.toml BENCH --corner C
+--samples 0`` on the schematic with the present gain stages, which give 0.31 per
+stage at ss_cold, so the slow corners there say little about the loop itself.
+
+=======  ==============  ===============  ============  ========
+Corner   f_low (kHz)     loop PM (deg)    OTA gain      psrr (dB)
+=======  ==============  ===============  ============  ========
+tt       135 to 163      77.1 to 80.9     380           -44.2
+ss_cold  82 to 92        not run          383           -44.3
+ss_hot   85 to 89        87.5 to 89.5     99            -41.0
+ff_cold  237 to 346      64.9 to 71.0     472           -21.6
+=======  ==============  ===============  ============  ========
