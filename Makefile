@@ -7,6 +7,11 @@ CORNER_BENCHES := ac noise prbs psrr offset stb startup
 
 include cells/Makefile.xschem
 
+KLAYOUT ?= klayout
+KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS := build/gds/core.gds
+EXTRACTED_BENCHES := ac
+
 .PHONY: all deps typ corners test pytest signoff core model eye clean
 
 all: netlists
@@ -34,7 +39,21 @@ signoff: deps netlists
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-core model eye:
+$(CORE_GDS): layout/core.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/core.py
+
+doc/core_layout.png: $(CORE_GDS) layout/png.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/png.py
+
+# the channel configuration has no layout key for the core yet, so its
+# benches on the extracted core are only listed here
+core: deps netlists $(CORE_GDS)
+	$(SIGNOFF) run signoff/core.toml
+	@for bench in $(EXTRACTED_BENCHES); do \
+	  echo "not run yet: $(SIGNOFF) sim $(CONFIG) $$bench, once core has layout = \"$(CORE_GDS)\" there"; \
+	done
+
+model eye:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

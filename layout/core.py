@@ -1,0 +1,360 @@
+import os
+import pya
+
+# unit devices (um)
+UNITS = {
+    "tia_p": ("pmos", 6.0, 0.18, 4),
+    "tia_n": ("nmos", 3.0, 0.18, 2),
+    "gm_p": ("pmos", 3.0, 0.13, 1),
+    "gm_n": ("nmos", 1.5, 0.13, 1),
+    "load_p": ("pmos", 1.4, 0.13, 1),
+    "load_n": ("nmos", 0.7, 0.13, 1),
+    "cap_p": ("pmos", 2.0, 1.0, 1),
+}
+COUNT = 8
+CAP_COUNT = 8
+
+# resistors (w, l) and the dummy mim side (um)
+RF = (1.0, 3.5)
+RD = (4.0, 0.5)
+RCM = (1.0, 0.75)
+MIM = 8.2
+
+# stage groups: gate, drain, pmos unit, nmos unit
+TIA = [("tiap", "tp", "tia_p", "tia_n"), ("tian", "tn", "tia_p", "tia_n")]
+GAIN = [("tp", "g1p", "gm_p", "gm_n"), ("tn", "g1n", "gm_p", "gm_n"),
+        ("cm1g", "g1p", "load_p", "load_n"), ("cm1g", "g1n", "load_p", "load_n")]
+
+# stack from bottom to top
+STACK = [
+    ("rail", "vss"),
+    ("tracks", ["tp", "tn"]),
+    ("row", "tia", "n", -1),
+    ("tracks", ["tiap", "tian"]),
+    ("row", "tia", "p", 1),
+    ("tracks", ["tp", "tn"]),
+    ("rail", "vdd"),
+    ("tracks", ["g1p", "g1n"]),
+    ("row", "gain", "p", -1),
+    ("tracks", ["tp", "tn", "cm1g"]),
+    ("row", "gain", "n", 1),
+    ("tracks", ["g1p", "g1n"]),
+    ("rail", "vss"),
+]
+
+# vertical metal3 spines, outward from the array edge
+SPINES = {"vss": (1.0, 1.0), "tp": (2.5, None), "tn": (None, 2.5), "g1p": (4.0, None), "g1n": (None, 4.0)}
+
+GAP = 0.9
+PITCH = 0.7
+RAIL = 1.2
+STRAP = 0.7
+MARGIN = 0.45
+TAP_PITCH = 3.0
+
+M1, M2, M3, M5, TM1, POLY, NWELL = (8, 0), (10, 0), (30, 0), (67, 0), (126, 0), (5, 0), (31, 0)
+PIN_TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("core")
+variants = {}
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def variant(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", params)
+    return variants[key]
+
+
+def place(cell, x, y, rotation=0):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(net, layer, x, y):
+    top.shapes(layout.layer(*PIN_TEXT[layer])).insert(pya.DText(net, x, y))
+
+
+def via(bottom, top_layer, x, y, columns=1, rows=1):
+    place(variant("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows), x, y)
+
+
+def shapes(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: b.left)
+
+
+def unit(name):
+    kind, width, length, fingers = UNITS[name]
+    cell = variant(kind, w=um(width), l=um(length), ng=fingers)
+    active = max(shapes(cell, (1, 0)), key=lambda b: b.area())
+    stripes = [b for b in shapes(cell, M1) if b.height() >= active.height() - 1e-3]
+    gates = [b for b in shapes(cell, POLY) if b.height() > active.height()]
+    return cell, active, stripes, gates
+
+
+def centroid(groups, count):
+    half = []
+    for k in range(count // 2):
+        half += groups if k % 2 == 0 else groups[::-1]
+    return half + half[::-1]
+
+
+def columns(groups, count):
+    order = centroid(groups, count)
+    edge = [(None, None, order[0][2], order[0][3])]
+    right = [(None, None, order[-1][2], order[-1][3])]
+    return edge + order + right
+
+
+def column_pitch(cols):
+    return max(unit(name)[1].width() for col in cols for name in col[2:]) + GAP
+
+
+stages = {"tia": columns(TIA, COUNT), "gain": columns(GAIN, COUNT)}
+half_width = max(len(cols) * column_pitch(cols) for cols in stages.values()) / 2
+xl, xr = -half_width, half_width
+
+# stack heights
+spans = []
+y = 0.0
+for entry in STACK:
+    if entry[0] == "rail":
+        height = RAIL
+    elif entry[0] == "tracks":
+        height = 2 * MARGIN + max(len(entry[1]) - 1, 0) * PITCH
+    else:
+        cols = stages[entry[1]]
+        index = 2 if entry[2] == "p" else 3
+        height = STRAP + max(unit(col[index])[1].height() for col in cols) + MARGIN
+    spans.append((y, y + height))
+    y += height
+stack_top = y
+
+
+def track_y(position, net):
+    entry, (bottom, _) = STACK[position], spans[position]
+    return bottom + MARGIN + entry[1].index(net) * PITCH
+
+
+def rail_y(position):
+    return sum(spans[position]) / 2
+
+
+tracks = {}
+for position, entry in enumerate(STACK):
+    if entry[0] == "tracks":
+        for net in entry[1]:
+            tracks.setdefault(net, []).append(track_y(position, net))
+
+
+def spine_x(net, side):
+    offset = SPINES.get(net, (None, None))[0 if side < 0 else 1]
+    return None if offset is None else (xl - offset if side < 0 else xr + offset)
+
+
+def stripe_to(x1, x2, edge, target, net, rail_net):
+    if net == rail_net:
+        box(M1, x1, edge, x2, target)
+    else:
+        box(M1, x1, edge, x2, target + 0.105 * (1 if target > edge else -1))
+        via("Metal1", "Metal2", (x1 + x2) / 2, target)
+
+
+def draw_row(position):
+    _, stage, kind, side = STACK[position]
+    cols = stages[stage]
+    pitch = column_pitch(cols)
+    index = 2 if kind == "p" else 3
+    bottom, top_edge = spans[position]
+    rail_net = STACK[position + 2 * side][1]
+    gate_position = position - side
+    drain_position = position + side
+    far = rail_y(position + 2 * side)
+    for number, col in enumerate(cols):
+        gate, drain = col[0], col[1]
+        cell, active, stripes, gates = unit(col[index])
+        center = xl + (number + 0.5) * pitch
+        dx = center - active.center().x
+        if side > 0:
+            dy = bottom + STRAP - active.bottom
+        else:
+            dy = top_edge - STRAP - active.top
+        place(cell, dx, dy)
+        a_bottom, a_top = active.bottom + dy, active.top + dy
+        edge, gate_edge = (a_top, a_bottom) if side > 0 else (a_bottom, a_top)
+
+        # drains, sources
+        for k, stripe in enumerate(stripes):
+            x1, x2 = stripe.left + dx, stripe.right + dx
+            net = rail_net if (k % 2 == 0 or gate is None) else drain
+            target = far if net == rail_net else track_y(drain_position, net)
+            stripe_to(x1, x2, edge, target, net, rail_net)
+
+        # gate strap and contact
+        g1 = min(g.left for g in gates) + dx
+        g2 = max(g.right for g in gates) + dx
+        contact = gate_edge - side * 0.33
+        box(POLY, min(g1, center - 0.15), gate_edge - side * 0.15, max(g2, center + 0.15), gate_edge - side * 0.5)
+        via("GatPoly", "Metal1", center, contact)
+        if gate is None:
+            first = stripes[0] if number == 0 else stripes[-1]
+            x1, x2 = first.left + dx, first.right + dx
+            box(M1, x1, gate_edge, x2, contact - side * 0.08)
+            box(M1, min(x1, center), contact - 0.08, max(x2, center), contact + 0.08)
+        else:
+            target = track_y(gate_position, gate)
+            box(M1, center - 0.08, contact, center + 0.08, target - side * 0.105)
+            via("Metal1", "Metal2", center, target)
+    return xl, xl + len(cols) * pitch
+
+
+# arrays
+for position, entry in enumerate(STACK):
+    if entry[0] == "row":
+        draw_row(position)
+
+# tracks
+for position, entry in enumerate(STACK):
+    if entry[0] != "tracks":
+        continue
+    for net in entry[1]:
+        y = track_y(position, net)
+        left = spine_x(net, -1) or xl
+        right = spine_x(net, 1) or xr
+        box(M2, left - 0.3, y - 0.15, right + 0.3, y + 0.15)
+
+# rails and taps
+for position, entry in enumerate(STACK):
+    if entry[0] != "rail":
+        continue
+    y = rail_y(position)
+    net = entry[1]
+    reach = 1.35 if net == "vss" else 0.3
+    box(M1, xl - reach, y - RAIL / 2, xr + reach, y + RAIL / 2)
+    tap = variant("ptap1" if net == "vss" else "ntap1", w="1u", l="1u")
+    count = int((xr - xl) // TAP_PITCH)
+    for k in range(count):
+        place(tap, xl + (xr - xl - (count - 1) * TAP_PITCH) / 2 + k * TAP_PITCH - 0.5, y - 0.5)
+    if net == "vss":
+        for side in (-1, 1):
+            via("Metal1", "Metal3", spine_x("vss", side), y, 2, 2)
+
+# pmos wells
+wells = [spans[p] for p, entry in enumerate(STACK) if entry[0] == "row" and entry[2] == "p"]
+box(NWELL, xl - 0.6, min(b for b, _ in wells), xr + 0.6, max(t for _, t in wells))
+
+# spines, with the resistor ends level on both sides
+feedback_y = min(tracks["tp"] + tracks["tn"])
+common_y = stack_top + 0.8
+reach = {"tp": feedback_y, "tn": feedback_y, "g1p": common_y, "g1n": common_y}
+rails_vss = [rail_y(p) for p, entry in enumerate(STACK) if entry == ("rail", "vss")]
+for net, offsets in SPINES.items():
+    for side in (-1, 1):
+        x = spine_x(net, side)
+        if x is None:
+            continue
+        levels = rails_vss if net == "vss" else tracks[net] + [reach[net]]
+        box(M3, x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
+        if net != "vss":
+            for y in tracks[net]:
+                if abs(y - reach[net]) > 0.01:
+                    via("Metal2", "Metal3", x, y)
+
+
+def resistor(size, x, pin_y, side):
+    """A vertical rppd whose first pin sits at (x, pin_y) and whose body runs up (side 1) or down (-1)."""
+    width, length = size
+    cell = variant("rppd", w=um(width), l=um(length), b=0)
+    pins = shapes(cell, M1)
+    first = pins[0] if side > 0 else pins[-1]
+    dx, dy = x - width / 2, pin_y - first.center().y
+    place(cell, dx, dy)
+    other = pins[-1] if side > 0 else pins[0]
+    return other.center().y + dy, (other.left + dx, other.bottom + dy, other.right + dx, other.top + dy)
+
+
+# feedback resistors and the pdin, dmin pins
+pdin_y, pdin_pin = resistor(RF, spine_x("tp", -1), feedback_y, -1)
+via("Metal1", "Metal3", spine_x("tp", -1), feedback_y, 2, 2)
+dmin_y, dmin_pin = resistor(RF, spine_x("tn", 1), feedback_y, -1)
+via("Metal1", "Metal3", spine_x("tn", 1), feedback_y, 2, 2)
+label("pdin", M1, spine_x("tp", -1), pdin_y)
+
+# gain stage resistors and cm1
+for net, side in (("g1p", -1), ("g1n", 1)):
+    x = spine_x(net, side)
+    cm_y, _ = resistor(RCM, x, common_y, 1)
+    via("Metal1", "Metal3", x, common_y, 2, 2)
+    via("Metal1", "Metal2", x, cm_y)
+box(M2, spine_x("g1p", -1) - 0.3, cm_y - 0.15, spine_x("g1n", 1) + 0.3, cm_y + 0.15)
+label("cm1", M2, 0, cm_y)
+
+# dummy branch: rd, capacitor row with its own well, mim
+rd_top = dmin_y - 1.3
+box(M1, dmin_pin[0], dmin_pin[1], dmin_pin[2], rd_top)
+dmx_y, dmx_pin = resistor(RD, spine_x("tn", 1), rd_top, -1)
+label("dmin", M1, spine_x("tn", 1), (dmin_y + rd_top) / 2)
+
+cell, active, stripes, gates = unit("cap_p")
+cap_pitch = active.width() + GAP
+cap_right = dmx_pin[0] - 0.6
+cap_left = cap_right - CAP_COUNT * cap_pitch
+dmx_rail = dmx_y - 1.2
+vpd_track = dmx_rail - RAIL / 2 - MARGIN - active.height() - STRAP - 0.5
+row_bottom = vpd_track + 0.5
+box(M1, cap_left - 0.3, dmx_rail - RAIL / 2, dmx_pin[2], dmx_rail + RAIL / 2)
+box(M1, dmx_pin[0], dmx_pin[1], dmx_pin[2], dmx_rail)
+for k in range(CAP_COUNT):
+    center = cap_left + (k + 0.5) * cap_pitch
+    dx, dy = center - active.center().x, row_bottom + STRAP - active.bottom
+    place(cell, dx, dy)
+    for stripe in stripes:
+        box(M1, stripe.left + dx, active.top + dy, stripe.right + dx, dmx_rail)
+    g1, g2 = gates[0].left + dx, gates[-1].right + dx
+    gate_edge = active.bottom + dy
+    box(POLY, g1, gate_edge - 0.15, g2, gate_edge - 0.5)
+    via("GatPoly", "Metal1", center, gate_edge - 0.33)
+    box(M1, center - 0.08, gate_edge - 0.33, center + 0.08, vpd_track + 0.105)
+    via("Metal1", "Metal2", center, vpd_track)
+taps = int((cap_right - cap_left) // TAP_PITCH)
+for k in range(taps):
+    place(variant("ntap1", w="1u", l="1u"), cap_left + 1.0 + k * TAP_PITCH, dmx_rail - 0.5)
+box(NWELL, cap_left - 0.6, row_bottom, cap_right + 0.6, dmx_rail + RAIL / 2 + 0.3)
+
+mim = variant("cmim", w=um(MIM), l=um(MIM))
+mim_right = cap_left - 2.5
+mim_left = mim_right - MIM
+mim_bottom = dmx_rail - MIM / 2
+place(mim, mim_left, mim_bottom)
+box(M1, mim_right + 0.8, dmx_rail - RAIL / 2, cap_left, dmx_rail + RAIL / 2)
+via("Metal1", "TopMetal1", mim_right + 1.6, dmx_rail, 2, 2)
+box(TM1, mim_right - 2.0, dmx_rail - 0.82, mim_right + 1.6, dmx_rail + 0.82)
+vpd_x = mim_left + MIM / 2
+box(M5, vpd_x - 0.6, mim_bottom - 0.5, vpd_x + 0.6, vpd_track - 0.3)
+via("Metal2", "Metal5", vpd_x, vpd_track, 2, 2)
+box(M2, vpd_x - 0.3, vpd_track - 0.15, cap_right, vpd_track + 0.15)
+label("vpd", M2, vpd_x, vpd_track)
+
+# port labels
+label("vss", M1, 0, rail_y(0))
+label("vdd", M1, 0, rail_y(STACK.index(("rail", "vdd"))))
+gate_channel = STACK.index(("tracks", ["tiap", "tian"]))
+label("tiap", M2, xl, track_y(gate_channel, "tiap"))
+label("tian", M2, xr, track_y(gate_channel, "tian"))
+label("cm1g", M2, xl, max(tracks["cm1g"]))
+for net, side in (("tp", -1), ("tn", 1), ("g1p", -1), ("g1n", 1)):
+    label(net, M3, spine_x(net, side), sum(tracks[net]) / len(tracks[net]))
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write(os.environ.get("CORE_GDS", "build/gds/core.gds"))
