@@ -25,21 +25,21 @@ TIA = [("tiap", "tp", "tia_p", "tia_n"), ("tian", "tn", "tia_p", "tia_n")]
 GAIN = [("tp", "g1p", "gm_p", "gm_n"), ("tn", "g1n", "gm_p", "gm_n"),
         ("cm1g", "g1p", "load_p", "load_n"), ("cm1g", "g1n", "load_p", "load_n")]
 
-# stack from bottom to top
+# stack from bottom to top; vss tracks shield the halves from each other and from the rails
 STACK = [
-    ("rail", "vss"),
-    ("tracks", ["tp", "tn"]),
+    ("rail", "vss", "ptap1"),
+    ("tracks", ["tp", None, None, "tn"], "twist"),
     ("row", "tia", "n", -1),
-    ("tracks", ["tiap", "tian"]),
+    ("tracks", ["tiap", None, "tian"]),
     ("row", "tia", "p", 1),
-    ("tracks", ["tp", "tn"]),
-    ("rail", "vdd"),
-    ("tracks", ["g1p", "g1n"]),
+    ("tracks", ["tp", None, None, "tn"], "twist"),
+    ("rail", "vdd", "ntap1"),
+    ("tracks", ["g1p", None, None, "g1n"], "twist"),
     ("row", "gain", "p", -1),
-    ("tracks", ["tp", "tn", "cm1g"]),
+    ("tracks", ["tp", "cm1g", "tn"]),
     ("row", "gain", "n", 1),
-    ("tracks", ["g1p", "g1n"]),
-    ("rail", "vss"),
+    ("tracks", ["g1p", None, None, "g1n"], "twist"),
+    ("rail", "vss", "ptap1"),
 ]
 
 # vertical metal3 spines, outward from the array edge
@@ -142,9 +142,21 @@ for entry in STACK:
 stack_top = y
 
 
-def track_y(position, net):
+def track_y(position, net, index=None):
     entry, (bottom, _) = STACK[position], spans[position]
-    return bottom + MARGIN + entry[1].index(net) * PITCH
+    return bottom + MARGIN + (entry[1].index(net) if index is None else index) * PITCH
+
+
+def twisted(position):
+    return len(STACK[position]) > 2 and STACK[position][2] == "twist"
+
+
+def landing(position, net, x):
+    """In a twisted channel the two halves swap tracks at x = 0, so each sees the rail and the row for half its length."""
+    index = STACK[position][1].index(net)
+    if twisted(position) and x > 0:
+        index = len(STACK[position][1]) - 1 - index
+    return track_y(position, net, index)
 
 
 def rail_y(position):
@@ -154,8 +166,9 @@ def rail_y(position):
 tracks = {}
 for position, entry in enumerate(STACK):
     if entry[0] == "tracks":
-        for net in entry[1]:
-            tracks.setdefault(net, []).append(track_y(position, net))
+        for net in filter(None, entry[1]):
+            side = -1 if SPINES.get(net, (1, None))[0] else 1
+            tracks.setdefault(net, []).append(landing(position, net, side))
 
 
 def spine_x(net, side):
@@ -198,7 +211,7 @@ def draw_row(position):
         for k, stripe in enumerate(stripes):
             x1, x2 = stripe.left + dx, stripe.right + dx
             net = rail_net if (k % 2 == 0 or gate is None) else drain
-            target = far if net == rail_net else track_y(drain_position, net)
+            target = far if net == rail_net else landing(drain_position, net, center)
             stripe_to(x1, x2, edge, target, net, rail_net)
 
         # gate strap and contact
@@ -225,27 +238,48 @@ for position, entry in enumerate(STACK):
         draw_row(position)
 
 # tracks
+JOGS = (-0.55, 0.55, 0.0)
 for position, entry in enumerate(STACK):
     if entry[0] != "tracks":
         continue
-    for net in entry[1]:
-        y = track_y(position, net)
-        left = spine_x(net, -1) or xl
-        right = spine_x(net, 1) or xr
-        box(M2, left - 0.3, y - 0.15, right + 0.3, y + 0.15)
+    for index, net in enumerate(entry[1]):
+        if not net:
+            continue
+        left = (spine_x(net, -1) or xl) - 0.3
+        right = (spine_x(net, 1) or xr) + 0.3
+        y = track_y(position, net, index)
+        if not twisted(position):
+            box(M2, left, y - 0.15, right, y + 0.15)
+            continue
+
+        # the outer net steps through the empty middle slot, the inner one jumps straight across
+        other = track_y(position, net, len(entry[1]) - 1 - index)
+        if index == 0:
+            middle = track_y(position, net, 1)
+            box(M2, left, y - 0.15, JOGS[0], y + 0.15)
+            box(M2, JOGS[0], middle - 0.15, JOGS[1], middle + 0.15)
+            box(M2, JOGS[1], other - 0.15, right, other + 0.15)
+            for x, y1, y2 in ((JOGS[0], y, middle), (JOGS[1], middle, other)):
+                box(M3, x - 0.15, min(y1, y2) - 0.15, x + 0.15, max(y1, y2) + 0.15)
+                via("Metal2", "Metal3", x, y1)
+                via("Metal2", "Metal3", x, y2)
+        else:
+            box(M2, left, y - 0.15, JOGS[2], y + 0.15)
+            box(M2, JOGS[2], other - 0.15, right, other + 0.15)
+            box(M3, JOGS[2] - 0.15, min(y, other) - 0.15, JOGS[2] + 0.15, max(y, other) + 0.15)
+            via("Metal2", "Metal3", JOGS[2], y)
+            via("Metal2", "Metal3", JOGS[2], other)
 
 # rails and taps
 for position, entry in enumerate(STACK):
     if entry[0] != "rail":
         continue
-    y = rail_y(position)
-    net = entry[1]
+    y, net, tap = rail_y(position), entry[1], entry[2]
     reach = 1.35 if net == "vss" else 0.3
     box(M1, xl - reach, y - RAIL / 2, xr + reach, y + RAIL / 2)
-    tap = variant("ptap1" if net == "vss" else "ntap1", w="1u", l="1u")
     count = int((xr - xl) // TAP_PITCH)
-    for k in range(count):
-        place(tap, xl + (xr - xl - (count - 1) * TAP_PITCH) / 2 + k * TAP_PITCH - 0.5, y - 0.5)
+    for k in range(count if tap else 0):
+        place(variant(tap, w="1u", l="1u"), xl + (xr - xl - (count - 1) * TAP_PITCH) / 2 + k * TAP_PITCH - 0.5, y - 0.5)
     if net == "vss":
         for side in (-1, 1):
             via("Metal1", "Metal3", spine_x("vss", side), y, 2, 2)
@@ -258,18 +292,17 @@ box(NWELL, xl - 0.6, min(b for b, _ in wells), xr + 0.6, max(t for _, t in wells
 feedback_y = min(tracks["tp"] + tracks["tn"])
 common_y = stack_top + 0.8
 reach = {"tp": feedback_y, "tn": feedback_y, "g1p": common_y, "g1n": common_y}
-rails_vss = [rail_y(p) for p, entry in enumerate(STACK) if entry == ("rail", "vss")]
+rails_vss = [rail_y(p) for p, entry in enumerate(STACK) if entry[:2] == ("rail", "vss")]
 for net, offsets in SPINES.items():
     for side in (-1, 1):
         x = spine_x(net, side)
         if x is None:
             continue
-        levels = rails_vss if net == "vss" else tracks[net] + [reach[net]]
+        levels = tracks.get(net, []) + (rails_vss if net == "vss" else [reach[net]])
         box(M3, x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
-        if net != "vss":
-            for y in tracks[net]:
-                if abs(y - reach[net]) > 0.01:
-                    via("Metal2", "Metal3", x, y)
+        for y in tracks.get(net, []):
+            if abs(y - reach.get(net, 1e9)) > 0.01:
+                via("Metal2", "Metal3", x, y)
 
 
 def resistor(size, x, pin_y, side):
@@ -347,9 +380,10 @@ box(M2, vpd_x - 0.3, vpd_track - 0.15, cap_right, vpd_track + 0.15)
 label("vpd", M2, vpd_x, vpd_track)
 
 # port labels
-label("vss", M1, 0, rail_y(0))
-label("vdd", M1, 0, rail_y(STACK.index(("rail", "vdd"))))
-gate_channel = STACK.index(("tracks", ["tiap", "tian"]))
+rails = {entry[1]: position for position, entry in enumerate(STACK) if entry[0] == "rail"}
+for net, position in rails.items():
+    label(net, M1, 0, rail_y(position))
+gate_channel = next(p for p, entry in enumerate(STACK) if entry[0] == "tracks" and "tiap" in entry[1])
 label("tiap", M2, xl, track_y(gate_channel, "tiap"))
 label("tian", M2, xr, track_y(gate_channel, "tian"))
 label("cm1g", M2, xl, max(tracks["cm1g"]))

@@ -15,7 +15,7 @@ view.max_hier()
 view.zoom_fit()
 
 # hide implant, marker and fill-blocking layers so the wiring stays readable
-hidden = {(14, 0), (28, 0), (111, 0), (51, 0), (52, 0), (63, 0), (40, 0), (32, 0), (128, 0), (129, 0)}
+hidden = {(14, 0), (28, 0), (111, 0), (51, 0), (52, 0), (63, 0), (40, 0), (32, 0), (129, 0)}
 iterator = view.begin_layers()
 while not iterator.at_end():
     node = iterator.current()
