@@ -62,3 +62,43 @@ PRBS run shorter than the measurement
 
 The first PRBS testbench stopped at 103 ns, short of the second pattern period plus the 2 ns delay scan of
 the eye measurement, which refused the file. The run now ends at 104.5 ns.
+
+Dummy n-well junction not comparable
+------------------------------------
+
+The first LVS of the drawn core stopped on the schematic, because the dummy's n-well junction Xjd is an
+``isolbox``. Magic extracts no device and no capacitance from a plain n-well, and the sign-off comparison
+has no isolbox device, so neither LVS nor extraction runs on ``signoff/core.toml``. With Xjd left out of a
+copy of the schematic the drawn core matches. The rows stay in ``signoff/pending`` until the schematic
+drops the isolbox and the junction capacitance is supplied another way.
+
+Common-mode line shorted to ground
+----------------------------------
+
+The first layout joined the two gain-stage rppd at the height of the top vss rail, where the cm1 line on
+Metal2 ran through the rail's via stacks. The extraction reported the ports vss and cm1 shorted. The
+resistors now start 0.8 um above the stack, so cm1 runs clear of the rail.
+
+Resistor implants too close
+---------------------------
+
+With rd placed 0.9 um below rfn, the pSD and EXTBlock of the two resistors stood 0.24 um apart, under the
+0.31 um of pSD.b and EXTB.b. The gap is now 1.3 um. The same slip is kept as the planted layout fault.
+
+Lone via pads under the minimum area
+------------------------------------
+
+Single-cut via stacks at spine ends that no track reaches left islands of Metal2, Metal3 and Metal4 under
+the 0.144 um2 of M2.d, M3.d and M4.d. Those stacks are now 2 by 2. Where such a stack landed on a track that
+already had its own Via2, the two broke V2.b (0.22 um), so the track's own via is left out there.
+
+Differential tracks cost TIA bandwidth
+--------------------------------------
+
+With tp and tn on adjacent Metal2 tracks across the 63 um arrays, the extracted coupling between them was
+22 fF and the TIA bandwidth at ss_cold fell from 1.52 GHz (schematic) to 1.38 GHz. A vss shield track
+between the halves and on both sides of them added more to ground than it removed and gave 1.29 GHz. The
+tracks are now two pitches apart with nothing between them (1.46 GHz), and they exchange places at the
+array centre, because without the twist tn had 19.5 fF to vdd against 13.1 fF for tp. With the twist the
+figures are 15.8 fF and 17.0 fF and the bandwidth is 1.44 GHz. All figures are from the ``core`` testbench
+at ss_cold on the extraction against the schematic without Xjd.
