@@ -25,7 +25,7 @@ TIA = [("tiap", "tp", "tia_p", "tia_n"), ("tian", "tn", "tia_p", "tia_n")]
 GAIN = [("tp", "g1p", "gm_p", "gm_n"), ("tn", "g1n", "gm_p", "gm_n"),
         ("cm1g", "g1p", "load_p", "load_n"), ("cm1g", "g1n", "load_p", "load_n")]
 
-# stack from bottom to top; vss tracks shield the halves from each other and from the rails
+# stack from bottom to top
 STACK = [
     ("rail", "vss", "ptap1"),
     ("tracks", ["tp", None, None, "tn"], "twist"),
@@ -73,8 +73,8 @@ def variant(name, **params):
     return variants[key]
 
 
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
 def box(layer, x1, y1, x2, y2):
@@ -163,12 +163,17 @@ def rail_y(position):
     return sum(spans[position]) / 2
 
 
+def spine_side(net):
+    left, right = SPINES.get(net, (None, None))
+    return 1 if right and not left else -1
+
+
+# each net's track levels, taken on the side where its spine is
 tracks = {}
 for position, entry in enumerate(STACK):
     if entry[0] == "tracks":
         for net in filter(None, entry[1]):
-            side = -1 if SPINES.get(net, (1, None))[0] else 1
-            tracks.setdefault(net, []).append(landing(position, net, side))
+            tracks.setdefault(net, []).append(landing(position, net, spine_side(net)))
 
 
 def spine_x(net, side):
@@ -229,7 +234,6 @@ def draw_row(position):
             target = track_y(gate_position, gate)
             box(M1, center - 0.08, contact, center + 0.08, target - side * 0.105)
             via("Metal1", "Metal2", center, target)
-    return xl, xl + len(cols) * pitch
 
 
 # arrays
@@ -293,7 +297,7 @@ feedback_y = min(tracks["tp"] + tracks["tn"])
 common_y = stack_top + 0.8
 reach = {"tp": feedback_y, "tn": feedback_y, "g1p": common_y, "g1n": common_y}
 rails_vss = [rail_y(p) for p, entry in enumerate(STACK) if entry[:2] == ("rail", "vss")]
-for net, offsets in SPINES.items():
+for net in SPINES:
     for side in (-1, 1):
         x = spine_x(net, side)
         if x is None:
