@@ -202,7 +202,7 @@ def draw_row(position):
     for number, col in enumerate(cols):
         gate, drain = col[0], col[1]
         cell, active, stripes, gates = unit(col[index])
-        center = xl + (number + 0.5) * pitch
+        center = (number + 0.5 - len(cols) / 2) * pitch
         dx = center - active.center().x
         if side > 0:
             dy = bottom + STRAP - active.bottom
