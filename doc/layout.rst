@@ -96,8 +96,8 @@ the other for half of its length. The extracted coupling is listed below.
      - 8.1
      - 5.9
    * - g1p
-     - 14.4
-     - 16.6
+     - 14.7
+     - 16.3
      -
      - 5.1
    * - g1n
@@ -178,7 +178,7 @@ schematic's worst corner, so wiring that costs the TIA more than a fifth of its 
 The schematic figures come from ``signoff sim signoff/core.toml core --schematic``. The extracted figures
 come from a configuration in ``build/`` that differs from ``signoff/core.toml`` only in its schematic, from
 which the dummy's n-well junction Xjd is left out (see below). In that configuration DRC, LVS (110 devices
-and 13 ports), extraction (211.7 fF of wiring) and the row pass.
+and 13 ports), extraction (211.6 fF of wiring) and the row pass.
 
 Dummy n-well junction
 ---------------------
