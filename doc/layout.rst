@@ -147,16 +147,42 @@ Verification
 
 ``signoff/core.toml`` holds the kit's DRC, netgen LVS, extraction of capacitance and one row, the TIA's
 differential bandwidth (tp - tn) from ``benches/core.sp``. That testbench drives the core through the
-channel's photodiode model (200 fF and 50 Ohm), ties tiap to pdin, tian to dmin and cm1g to cm1 as the top
+channel's photodiode model (200 fF and 50 Ohm) with no photocurrent, because the offset loop that would
+balance a DC current is not part of the core. It ties tiap to pdin, tian to dmin and cm1g to cm1 as the top
 level does, and loads g1p and g1n with the gain cell itself. The limit of 1.2 GHz is 0.8 of the
 schematic's worst corner, so wiring that costs the TIA more than a fifth of its bandwidth fails.
 
-.. list-table:: TIA bandwidth, ``signoff sim ... core`` at iavg = 0
+.. list-table:: Sign-off of the core
+   :header-rows: 1
+
+   * - Check
+     - ``signoff/core.toml``
+     - Schematic without Xjd
+   * - drc
+     - pass
+     - pass
+   * - lvs
+     - open, stops on the isolbox
+     - pass, 110 devices and 13 ports
+   * - pex
+     - open, same cause
+     - pass, 211.6 fF of wiring
+   * - tia_bw
+     - open, no extraction
+     - pass, 1.436 GHz worst (ss_cold)
+   * - faults
+     - pass, rd_against_rfn caught by drc
+     - pass, also exchanged tiap and tian labels caught by lvs
+
+The right-hand column is the same configuration with a copy of the schematic from which the dummy's n-well
+junction Xjd is left out (see below).
+
+.. list-table:: TIA at iavg = 0 (``signoff sim signoff/core.toml core``)
    :header-rows: 1
 
    * - Corner
-     - Schematic (GHz)
-     - Extracted (GHz)
+     - Bandwidth, schematic (GHz)
+     - Bandwidth, extracted (GHz)
      - Transimpedance (dBOhm)
    * - tt
      - 2.475
@@ -175,10 +201,8 @@ schematic's worst corner, so wiring that costs the TIA more than a fifth of its 
      - 3.187
      - 57.9
 
-The schematic figures come from ``signoff sim signoff/core.toml core --schematic``. The extracted figures
-come from a configuration in ``build/`` that differs from ``signoff/core.toml`` only in its schematic, from
-which the dummy's n-well junction Xjd is left out (see below). In that configuration DRC, LVS (110 devices
-and 13 ports), extraction (211.6 fF of wiring) and the row pass.
+The schematic figures are run with ``--schematic`` and include Xjd. The extracted figures do not, and the
+transimpedance is the same in both to the digit shown.
 
 Dummy n-well junction
 ---------------------
@@ -193,7 +217,7 @@ extraction of ``signoff/core.toml`` therefore stop on the schematic and stand in
 For LVS to match, Xjd must leave the schematic. The extracted netlist will then carry no junction
 capacitance, because Magic finds none, so the drawn well must be accounted for by other means, for example
 as a project-supplied extraction with the junction added as wiring capacitance. The drawn dummy well is
-101.6 um2 with a perimeter of 53.0 um, against 60 um2 and 32 um in Xjd.
+101.6 um2 with a perimeter of 53.0 um (21.84 um by 4.65 um), against 60 um2 and 32 um in Xjd.
 
 Drawing a new version
 ---------------------
