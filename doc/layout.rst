@@ -177,32 +177,39 @@ schematic's worst corner, so wiring that costs the TIA more than a fifth of its 
 The right-hand column is the same configuration with a copy of the schematic from which the dummy's n-well
 junction Xjd is left out (see below).
 
-.. list-table:: TIA at iavg = 0 (``signoff sim signoff/core.toml core``)
+.. list-table:: TIA at iavg = 0 (``signoff sim CONFIG core``)
    :header-rows: 1
 
    * - Corner
      - Bandwidth, schematic (GHz)
+     - Bandwidth, schematic without Xjd (GHz)
      - Bandwidth, extracted (GHz)
      - Transimpedance (dBOhm)
    * - tt
      - 2.475
+     - 2.487
      - 2.475
      - 58.4
    * - ss_cold
+     - 1.523
      - 1.523
      - 1.436
      - 57.4
    * - ss_hot
      - 1.892
+     - 1.893
      - 1.823
      - 58.6
    * - ff_cold
      - 3.043
+     - 3.093
      - 3.187
      - 57.9
 
-The schematic figures are run with ``--schematic`` and include Xjd. The extracted figures do not, and the
-transimpedance is the same in both to the digit shown.
+The schematic columns are run with ``--schematic``. The extraction is matched to the schematic without Xjd,
+so it carries no junction either. The transimpedance is the same in all three to the digit shown. At
+ff_cold the extracted TIA is 3 % faster than its schematic, which is within what the extracted junction
+areas of the drains can account for.
 
 Dummy n-well junction
 ---------------------
