@@ -208,8 +208,7 @@ junction Xjd is left out (see below).
 
 The schematic columns are run with ``--schematic``. The extraction is matched to the schematic without Xjd,
 so it carries no junction either. The transimpedance is the same in all three to the digit shown. At
-ff_cold the extracted TIA is 3 % faster than its schematic, which is within what the extracted junction
-areas of the drains can account for.
+ff_cold the extracted TIA is 3 % faster than its schematic. The cause has not been traced.
 
 Dummy n-well junction
 ---------------------
