@@ -216,9 +216,9 @@ Dummy n-well junction
 The schematic models the junction between the dummy's n-well and the substrate as the kit's ``isolbox``
 (Xjd, 10 um by 6 um). Nothing in the flow can match it. Magic extracts no device and no capacitance from a
 plain n-well over the substrate (the kit's extraction rules leave the reverse-biased well capacitance
-undefined),
-signoff's comparison has no isolbox device, and its extraction refuses a schematic that holds one. LVS and
-extraction of ``signoff/core.toml`` therefore stop on the schematic and stand in ``signoff/pending``.
+undefined), signoff's comparison has no isolbox device, and its extraction refuses a schematic that holds
+one. LVS and extraction of ``signoff/core.toml`` therefore stop on the schematic and stand in
+``signoff/pending``.
 
 For LVS to match, Xjd must leave the schematic. The extracted netlist will then carry no junction
 capacitance, because Magic finds none, so the drawn well must be accounted for by other means, for example
@@ -240,8 +240,12 @@ and the spine offsets (``SPINES``). Placement, track heights and wire lengths ar
 * More groups per stage, such as a cross-coupled pair whose gate is the other half's output, are more
   entries in ``GAIN`` with their gate nets added to the gate channel. A net that appears in more than one
   channel needs a spine.
-* Decoupling cap_cmim of tens of pF can be placed over the arrays, since the arrays use Metal1 to Metal3
-  only.
+* Decoupling cap_cmim can be placed over the arrays, since they use Metal1 to Metal3 only. That holds
+  about 4 pF at 1.5 fF/um2. Tens of pF take about 7,000 um2 for every 10 pF, which the 150 um by 150 um
+  budget leaves beside the arrays.
+
+A trial stack with the rails vddt, vnw and vdd and three groups of gain-stage units per half (transconductor,
+load and cross-coupled) was drawn from these tables and passed DRC. Its LVS waits for the schematic.
 
 Planted fault
 -------------
