@@ -294,6 +294,7 @@ box(NWELL, xl - 0.6, min(b for b, _ in wells), xr + 0.6, max(t for _, t in wells
 
 # spines, with the resistor ends level on both sides
 feedback_y = min(tracks["tp"] + tracks["tn"])
+# the cm1 line above the resistors must clear the via stacks of the top vss rail
 common_y = stack_top + 0.8
 reach = {"tp": feedback_y, "tn": feedback_y, "g1p": common_y, "g1n": common_y}
 rails_vss = [rail_y(p) for p, entry in enumerate(STACK) if entry[:2] == ("rail", "vss")]
@@ -338,6 +339,7 @@ box(M2, spine_x("g1p", -1) - 0.3, cm_y - 0.15, spine_x("g1n", 1) + 0.3, cm_y + 0
 label("cm1", M2, 0, cm_y)
 
 # dummy branch: rd, capacitor row with its own well, mim
+# rd keeps clear of rfn, because their pSD and EXTBlock need 0.31 um between them
 rd_top = dmin_y - 1.3
 box(M1, dmin_pin[0], dmin_pin[1], dmin_pin[2], rd_top)
 dmx_y, dmx_pin = resistor(RD, spine_x("tn", 1), rd_top, -1)
