@@ -102,3 +102,17 @@ tracks are now two pitches apart with nothing between them (1.46 GHz), and they 
 array centre, because without the twist tn had 19.5 fF to vdd against 13.1 fF for tp. With the twist the
 figures are 15.8 fF and 17.0 fF and the bandwidth is 1.44 GHz. All figures are from the ``core`` testbench
 at ss_cold on the extraction against the schematic without Xjd.
+
+Tap turned into a pnp
+---------------------
+
+In the dummy well drawn to the size of Xjd, an ntap1 0.8 um tall between the two rows of capacitor units
+reached 0.01 um into the pSD that the pMOS PCell draws 0.3 um beyond its active. Part of the tap became p+
+inside the tap's nBuLay, and Magic extracted a pnpMPA on dmx that the schematic does not have. The taps are
+now 0.6 um tall.
+
+Off-grid placement
+------------------
+
+Spreading four capacitor units evenly across the 10 um dummy well gave a gap off the 5 nm grid, and the
+kit's DRC reported every layer of those units as off grid. The gap is now rounded down to the grid.

@@ -58,9 +58,11 @@ and tn spines, so pdin and dmin leave the cell at its two lower corners by the s
 the common-mode sense sit on the upper ends of the g1p and g1n spines, and cm1 joins them on Metal2 above
 the top rail.
 
-The dummy branch is placed below the dummy-side TIA. Its rd continues the dmin route down from rfn, the 8
-pMOS capacitor units sit in their own n-well on the dmx rail, and the cap_cmim is placed to their left with
-its bottom plate on the vpd track.
+The dummy branch is placed below the dummy-side TIA. Its rd continues the dmin route down from rfn to the
+dmx rail. The 8 pMOS capacitor units face that rail in two rows of four, inside their own n-well of
+exactly 10 um by 6 um, so the drawn well has the area (60 um2) and perimeter (32 um) of the junction Xjd in
+the schematic. The cap_cmim is placed to their left, with its top plate on the dmx rail and its bottom
+plate on both vpd tracks.
 
 Common-centroid arrangement
 ---------------------------
@@ -166,7 +168,7 @@ schematic's worst corner, so wiring that costs the TIA more than a fifth of its 
      - pass, 110 devices and 13 ports
    * - pex
      - open, same cause
-     - pass, 211.6 fF of wiring
+     - pass, 210.7 fF of wiring
    * - tia_bw
      - open, no extraction
      - pass, 1.436 GHz worst (ss_cold)
@@ -188,7 +190,7 @@ junction Xjd is left out (see below).
    * - tt
      - 2.475
      - 2.487
-     - 2.475
+     - 2.476
      - 58.4
    * - ss_cold
      - 1.523
@@ -203,7 +205,7 @@ junction Xjd is left out (see below).
    * - ff_cold
      - 3.043
      - 3.093
-     - 3.187
+     - 3.188
      - 57.9
 
 The schematic columns are run with ``--schematic``. The extraction is matched to the schematic without Xjd,
@@ -221,9 +223,10 @@ one. LVS and extraction of ``signoff/core.toml`` therefore stop on the schematic
 ``signoff/pending``.
 
 For LVS to match, Xjd must leave the schematic. The extracted netlist will then carry no junction
-capacitance, because Magic finds none, so the drawn well must be accounted for by other means, for example
-as a project-supplied extraction with the junction added as wiring capacitance. The drawn dummy well is
-101.6 um2 with a perimeter of 53.0 um (21.84 um by 4.65 um), against 60 um2 and 32 um in Xjd.
+capacitance, because Magic finds none, so the drawn well must be accounted for by other means. A
+project-supplied extraction (``extracted`` in the cell's configuration) that adds the junction as a
+capacitor from dmx to vss is accepted by the sign-off tool, which was tried with 30 fF. Because the drawn
+well is exactly the size of Xjd, the junction's value from the schematic applies unchanged.
 
 Drawing a new version
 ---------------------

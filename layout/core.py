@@ -20,6 +20,9 @@ RD = (4.0, 0.5)
 RCM = (1.0, 0.75)
 MIM = 8.2
 
+# dummy n-well (um), the size of its junction in the schematic
+DUMMY_WELL = (10.0, 6.0)
+
 # stage groups: gate, drain, pmos unit, nmos unit
 TIA = [("tiap", "tp", "tia_p", "tia_n"), ("tian", "tn", "tia_p", "tia_n")]
 GAIN = [("tp", "g1p", "gm_p", "gm_n"), ("tn", "g1n", "gm_p", "gm_n"),
@@ -60,6 +63,10 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("core")
 variants = {}
+
+
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
 
 
 def um(value):
@@ -338,52 +345,61 @@ for net, side in (("g1p", -1), ("g1n", 1)):
 box(M2, spine_x("g1p", -1) - 0.3, cm_y - 0.15, spine_x("g1n", 1) + 0.3, cm_y + 0.15)
 label("cm1", M2, 0, cm_y)
 
-# dummy branch: rd, capacitor row with its own well, mim
+# dummy branch
 # rd keeps clear of rfn, because their pSD and EXTBlock need 0.31 um between them
 rd_top = dmin_y - 1.3
 box(M1, dmin_pin[0], dmin_pin[1], dmin_pin[2], rd_top)
 dmx_y, dmx_pin = resistor(RD, spine_x("tn", 1), rd_top, -1)
 label("dmin", M1, spine_x("tn", 1), (dmin_y + rd_top) / 2)
 
+# two rows of capacitor units face the dmx rail inside a well of exactly DUMMY_WELL
 cell, active, stripes, gates = unit("cap_p")
-cap_pitch = active.width() + GAP
-cap_right = dmx_pin[0] - 0.6
-cap_left = cap_right - CAP_COUNT * cap_pitch
+per_row = CAP_COUNT // 2
+enclosure = 0.31
+well_width, well_height = DUMMY_WELL
+cap_gap = snap((well_width - 2 * enclosure - per_row * active.width()) / (per_row - 1) - 0.0025)
+middle = well_height - 2 * enclosure - 2 * active.height()
+well_right = dmx_pin[0] - 0.6
+well_left = well_right - well_width
 dmx_rail = dmx_y - 1.2
-vpd_track = dmx_rail - RAIL / 2 - MARGIN - active.height() - STRAP - 0.5
-row_bottom = vpd_track + 0.5
-box(M1, cap_left - 0.3, dmx_rail - RAIL / 2, dmx_pin[2], dmx_rail + RAIL / 2)
+well_bottom = dmx_rail - well_height / 2
+box(NWELL, well_left, well_bottom, well_right, well_bottom + well_height)
+box(M1, well_left + enclosure, dmx_rail - middle / 2, dmx_pin[2], dmx_rail + middle / 2)
 box(M1, dmx_pin[0], dmx_pin[1], dmx_pin[2], dmx_rail)
-for k in range(CAP_COUNT):
-    center = cap_left + (k + 0.5) * cap_pitch
-    dx, dy = center - active.center().x, row_bottom + STRAP - active.bottom
-    place(cell, dx, dy)
-    for stripe in stripes:
-        box(M1, stripe.left + dx, active.top + dy, stripe.right + dx, dmx_rail)
-    g1, g2 = gates[0].left + dx, gates[-1].right + dx
-    gate_edge = active.bottom + dy
-    box(POLY, g1, gate_edge - 0.15, g2, gate_edge - 0.5)
-    via("GatPoly", "Metal1", center, gate_edge - 0.33)
-    box(M1, center - 0.08, gate_edge - 0.33, center + 0.08, vpd_track + 0.105)
-    via("Metal1", "Metal2", center, vpd_track)
-taps = int((cap_right - cap_left) // TAP_PITCH)
+taps = int((well_width - 2 * enclosure) // TAP_PITCH)
 for k in range(taps):
-    place(variant("ntap1", w="1u", l="1u"), cap_left + 1.0 + k * TAP_PITCH, dmx_rail - 0.5)
-box(NWELL, cap_left - 0.6, row_bottom, cap_right + 0.6, dmx_rail + RAIL / 2 + 0.3)
+    place(variant("ntap1", w="1u", l="0.6u"), snap(well_left + (k + 0.5) * well_width / taps - 0.5), dmx_rail - 0.3)
 
+vpd_tracks = []
+for side in (1, -1):
+    for k in range(per_row):
+        x0 = well_left + enclosure + k * (active.width() + cap_gap)
+        y0 = well_bottom + enclosure if side > 0 else well_bottom + well_height - enclosure - active.height()
+        dx, dy = x0 - active.left, y0 - active.bottom
+        place(cell, dx, dy)
+        inner, gate_edge = (active.top + dy, active.bottom + dy) if side > 0 else (active.bottom + dy, active.top + dy)
+        for stripe in stripes:
+            box(M1, stripe.left + dx, inner, stripe.right + dx, dmx_rail)
+        center = x0 + active.width() / 2
+        contact, track = gate_edge - side * 0.33, gate_edge - side * 1.0
+        box(POLY, gates[0].left + dx, gate_edge - side * 0.15, gates[-1].right + dx, gate_edge - side * 0.5)
+        via("GatPoly", "Metal1", center, contact)
+        box(M1, center - 0.08, contact, center + 0.08, track - side * 0.105)
+        via("Metal1", "Metal2", center, track)
+    vpd_tracks.append(track)
+
+# mim: top plate to dmx, bottom plate to both vpd tracks
 mim = variant("cmim", w=um(MIM), l=um(MIM))
-mim_right = cap_left - 2.5
+mim_right = well_left - 2.5
 mim_left = mim_right - MIM
-mim_bottom = dmx_rail - MIM / 2
-place(mim, mim_left, mim_bottom)
-box(M1, mim_right + 0.8, dmx_rail - RAIL / 2, cap_left, dmx_rail + RAIL / 2)
+place(mim, mim_left, dmx_rail - MIM / 2)
+box(M1, mim_right + 0.8, dmx_rail - RAIL / 2, well_left + enclosure, dmx_rail + RAIL / 2)
 via("Metal1", "TopMetal1", mim_right + 1.6, dmx_rail, 2, 2)
 box(TM1, mim_right - 2.0, dmx_rail - 0.82, mim_right + 1.6, dmx_rail + 0.82)
-vpd_x = mim_left + MIM / 2
-box(M5, vpd_x - 0.6, mim_bottom - 0.5, vpd_x + 0.6, vpd_track - 0.3)
-via("Metal2", "Metal5", vpd_x, vpd_track, 2, 2)
-box(M2, vpd_x - 0.3, vpd_track - 0.15, cap_right, vpd_track + 0.15)
-label("vpd", M2, vpd_x, vpd_track)
+for track in vpd_tracks:
+    via("Metal2", "Metal5", mim_right + 0.35, track, 2, 2)
+    box(M2, mim_right, track - 0.15, well_right, track + 0.15)
+label("vpd", M2, mim_right + 0.35, vpd_tracks[0])
 
 # port labels
 rails = {entry[1]: position for position, entry in enumerate(STACK) if entry[0] == "rail"}
