@@ -232,9 +232,10 @@ Drawing a new version
 ---------------------
 
 The tables at the top of ``layout/core.py`` hold everything that a new schematic changes: the unit sizes
-(``UNITS``), the count of units per group (``COUNT``), the resistor and MIM sizes, the groups of each stage
-as gate, drain and unit names (``TIA``, ``GAIN``), the stack of rails, track channels and rows (``STACK``)
-and the spine offsets (``SPINES``). Placement, track heights and wire lengths are computed from these.
+(``UNITS``), the count of units per group (``COUNT``), the resistor and MIM sizes, the dummy well
+(``DUMMY_WELL``), the groups of each stage as gate, drain and unit names (``TIA``, ``GAIN``), the stack of
+rails, track channels and rows (``STACK``) and the spine offsets (``SPINES``). Placement, track heights and
+wire lengths are computed from these.
 
 * A separate TIA supply such as vddt is a second rail entry next to vdd. A row takes the rail two entries
   away on its source side.
