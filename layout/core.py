@@ -1,0 +1,416 @@
+import os
+import pya
+
+# unit devices (um)
+UNITS = {
+    "tia_p": ("pmos", 6.0, 0.18, 4),
+    "tia_n": ("nmos", 3.0, 0.18, 2),
+    "gm_p": ("pmos", 3.0, 0.13, 1),
+    "gm_n": ("nmos", 1.5, 0.13, 1),
+    "load_p": ("pmos", 1.4, 0.13, 1),
+    "load_n": ("nmos", 0.7, 0.13, 1),
+    "cap_p": ("pmos", 2.0, 1.0, 1),
+}
+COUNT = 8
+CAP_COUNT = 8
+
+# resistors (w, l) and the dummy mim side (um)
+RF = (1.0, 3.5)
+RD = (4.0, 0.5)
+RCM = (1.0, 0.75)
+MIM = 8.2
+
+# dummy n-well (um), the size of its junction in the schematic
+DUMMY_WELL = (10.0, 6.0)
+
+# stage groups: gate, drain, pmos unit, nmos unit
+TIA = [("tiap", "tp", "tia_p", "tia_n"), ("tian", "tn", "tia_p", "tia_n")]
+GAIN = [("tp", "g1p", "gm_p", "gm_n"), ("tn", "g1n", "gm_p", "gm_n"),
+        ("cm1g", "g1p", "load_p", "load_n"), ("cm1g", "g1n", "load_p", "load_n")]
+
+# stack from bottom to top
+STACK = [
+    ("rail", "vss", "ptap1"),
+    ("tracks", ["tp", None, None, "tn"], "twist"),
+    ("row", "tia", "n", -1),
+    ("tracks", ["tiap", None, "tian"]),
+    ("row", "tia", "p", 1),
+    ("tracks", ["tp", None, None, "tn"], "twist"),
+    ("rail", "vdd", "ntap1"),
+    ("tracks", ["g1p", None, None, "g1n"], "twist"),
+    ("row", "gain", "p", -1),
+    ("tracks", ["tp", "cm1g", "tn"]),
+    ("row", "gain", "n", 1),
+    ("tracks", ["g1p", None, None, "g1n"], "twist"),
+    ("rail", "vss", "ptap1"),
+]
+
+# vertical metal3 spines, outward from the array edge
+SPINES = {"vss": (1.0, 1.0), "tp": (2.5, None), "tn": (None, 2.5), "g1p": (4.0, None), "g1n": (None, 4.0)}
+
+GAP = 0.9
+PITCH = 0.7
+RAIL = 1.2
+STRAP = 0.7
+MARGIN = 0.45
+TAP_PITCH = 3.0
+
+M1, M2, M3, M5, TM1, POLY, NWELL = (8, 0), (10, 0), (30, 0), (67, 0), (126, 0), (5, 0), (31, 0)
+PIN_TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("core")
+variants = {}
+
+
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def variant(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", params)
+    return variants[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(net, layer, x, y):
+    top.shapes(layout.layer(*PIN_TEXT[layer])).insert(pya.DText(net, x, y))
+
+
+def via(bottom, top_layer, x, y, columns=1, rows=1):
+    place(variant("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows), x, y)
+
+
+def shapes(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: b.left)
+
+
+def unit(name):
+    kind, width, length, fingers = UNITS[name]
+    cell = variant(kind, w=um(width), l=um(length), ng=fingers)
+    active = max(shapes(cell, (1, 0)), key=lambda b: b.area())
+    stripes = [b for b in shapes(cell, M1) if b.height() >= active.height() - 1e-3]
+    gates = [b for b in shapes(cell, POLY) if b.height() > active.height()]
+    return cell, active, stripes, gates
+
+
+def centroid(groups, count):
+    half = []
+    for k in range(count // 2):
+        half += groups if k % 2 == 0 else groups[::-1]
+    return half + half[::-1]
+
+
+def columns(groups, count):
+    order = centroid(groups, count)
+    edge = [(None, None, order[0][2], order[0][3])]
+    right = [(None, None, order[-1][2], order[-1][3])]
+    return edge + order + right
+
+
+def column_pitch(cols):
+    return max(unit(name)[1].width() for col in cols for name in col[2:]) + GAP
+
+
+stages = {"tia": columns(TIA, COUNT), "gain": columns(GAIN, COUNT)}
+half_width = max(len(cols) * column_pitch(cols) for cols in stages.values()) / 2
+xl, xr = -half_width, half_width
+
+# stack heights
+spans = []
+y = 0.0
+for entry in STACK:
+    if entry[0] == "rail":
+        height = RAIL
+    elif entry[0] == "tracks":
+        height = 2 * MARGIN + max(len(entry[1]) - 1, 0) * PITCH
+    else:
+        cols = stages[entry[1]]
+        index = 2 if entry[2] == "p" else 3
+        height = STRAP + max(unit(col[index])[1].height() for col in cols) + MARGIN
+    spans.append((y, y + height))
+    y += height
+stack_top = y
+
+
+def track_y(position, net, index=None):
+    entry, (bottom, _) = STACK[position], spans[position]
+    return bottom + MARGIN + (entry[1].index(net) if index is None else index) * PITCH
+
+
+def twisted(position):
+    return len(STACK[position]) > 2 and STACK[position][2] == "twist"
+
+
+def landing(position, net, x):
+    """In a twisted channel the two halves swap tracks at x = 0, so each sees the rail and the row for half its length."""
+    index = STACK[position][1].index(net)
+    if twisted(position) and x > 0:
+        index = len(STACK[position][1]) - 1 - index
+    return track_y(position, net, index)
+
+
+def rail_y(position):
+    return sum(spans[position]) / 2
+
+
+def spine_side(net):
+    left, right = SPINES.get(net, (None, None))
+    return 1 if right and not left else -1
+
+
+# each net's track levels, taken on the side where its spine is
+tracks = {}
+for position, entry in enumerate(STACK):
+    if entry[0] == "tracks":
+        for net in filter(None, entry[1]):
+            tracks.setdefault(net, []).append(landing(position, net, spine_side(net)))
+
+
+def spine_x(net, side):
+    offset = SPINES.get(net, (None, None))[0 if side < 0 else 1]
+    return None if offset is None else (xl - offset if side < 0 else xr + offset)
+
+
+def stripe_to(x1, x2, edge, target, net, rail_net):
+    if net == rail_net:
+        box(M1, x1, edge, x2, target)
+    else:
+        box(M1, x1, edge, x2, target + 0.105 * (1 if target > edge else -1))
+        via("Metal1", "Metal2", (x1 + x2) / 2, target)
+
+
+def draw_row(position):
+    _, stage, kind, side = STACK[position]
+    cols = stages[stage]
+    pitch = column_pitch(cols)
+    index = 2 if kind == "p" else 3
+    bottom, top_edge = spans[position]
+    rail_net = STACK[position + 2 * side][1]
+    gate_position = position - side
+    drain_position = position + side
+    far = rail_y(position + 2 * side)
+    for number, col in enumerate(cols):
+        gate, drain = col[0], col[1]
+        cell, active, stripes, gates = unit(col[index])
+        center = (number + 0.5 - len(cols) / 2) * pitch
+        dx = center - active.center().x
+        if side > 0:
+            dy = bottom + STRAP - active.bottom
+        else:
+            dy = top_edge - STRAP - active.top
+        place(cell, dx, dy)
+        a_bottom, a_top = active.bottom + dy, active.top + dy
+        edge, gate_edge = (a_top, a_bottom) if side > 0 else (a_bottom, a_top)
+
+        # drains, sources
+        for k, stripe in enumerate(stripes):
+            x1, x2 = stripe.left + dx, stripe.right + dx
+            net = rail_net if (k % 2 == 0 or gate is None) else drain
+            target = far if net == rail_net else landing(drain_position, net, center)
+            stripe_to(x1, x2, edge, target, net, rail_net)
+
+        # gate strap and contact
+        g1 = min(g.left for g in gates) + dx
+        g2 = max(g.right for g in gates) + dx
+        contact = gate_edge - side * 0.33
+        box(POLY, min(g1, center - 0.15), gate_edge - side * 0.15, max(g2, center + 0.15), gate_edge - side * 0.5)
+        via("GatPoly", "Metal1", center, contact)
+        if gate is None:
+            first = stripes[0] if number == 0 else stripes[-1]
+            x1, x2 = first.left + dx, first.right + dx
+            box(M1, x1, gate_edge, x2, contact - side * 0.08)
+            box(M1, min(x1, center), contact - 0.08, max(x2, center), contact + 0.08)
+        else:
+            target = track_y(gate_position, gate)
+            box(M1, center - 0.08, contact, center + 0.08, target - side * 0.105)
+            via("Metal1", "Metal2", center, target)
+
+
+# arrays
+for position, entry in enumerate(STACK):
+    if entry[0] == "row":
+        draw_row(position)
+
+# tracks
+JOGS = (-0.55, 0.55, 0.0)
+for position, entry in enumerate(STACK):
+    if entry[0] != "tracks":
+        continue
+    for index, net in enumerate(entry[1]):
+        if not net:
+            continue
+        left = (spine_x(net, -1) or xl) - 0.3
+        right = (spine_x(net, 1) or xr) + 0.3
+        y = track_y(position, net, index)
+        if not twisted(position):
+            box(M2, left, y - 0.15, right, y + 0.15)
+            continue
+
+        # the outer net steps through the empty middle slot, the inner one jumps straight across
+        other = track_y(position, net, len(entry[1]) - 1 - index)
+        if index == 0:
+            middle = track_y(position, net, 1)
+            box(M2, left, y - 0.15, JOGS[0], y + 0.15)
+            box(M2, JOGS[0], middle - 0.15, JOGS[1], middle + 0.15)
+            box(M2, JOGS[1], other - 0.15, right, other + 0.15)
+            for x, y1, y2 in ((JOGS[0], y, middle), (JOGS[1], middle, other)):
+                box(M3, x - 0.15, min(y1, y2) - 0.15, x + 0.15, max(y1, y2) + 0.15)
+                via("Metal2", "Metal3", x, y1)
+                via("Metal2", "Metal3", x, y2)
+        else:
+            box(M2, left, y - 0.15, JOGS[2], y + 0.15)
+            box(M2, JOGS[2], other - 0.15, right, other + 0.15)
+            box(M3, JOGS[2] - 0.15, min(y, other) - 0.15, JOGS[2] + 0.15, max(y, other) + 0.15)
+            via("Metal2", "Metal3", JOGS[2], y)
+            via("Metal2", "Metal3", JOGS[2], other)
+
+# rails and taps
+for position, entry in enumerate(STACK):
+    if entry[0] != "rail":
+        continue
+    y, net, tap = rail_y(position), entry[1], entry[2]
+    reach = 1.35 if net == "vss" else 0.3
+    box(M1, xl - reach, y - RAIL / 2, xr + reach, y + RAIL / 2)
+    count = int((xr - xl) // TAP_PITCH)
+    for k in range(count if tap else 0):
+        place(variant(tap, w="1u", l="1u"), xl + (xr - xl - (count - 1) * TAP_PITCH) / 2 + k * TAP_PITCH - 0.5, y - 0.5)
+    if net == "vss":
+        for side in (-1, 1):
+            via("Metal1", "Metal3", spine_x("vss", side), y, 2, 2)
+
+# pmos wells
+wells = [spans[p] for p, entry in enumerate(STACK) if entry[0] == "row" and entry[2] == "p"]
+box(NWELL, xl - 0.6, min(b for b, _ in wells), xr + 0.6, max(t for _, t in wells))
+
+# spines, with the resistor ends level on both sides
+feedback_y = min(tracks["tp"] + tracks["tn"])
+# the cm1 line above the resistors must clear the via stacks of the top vss rail
+common_y = stack_top + 0.8
+reach = {"tp": feedback_y, "tn": feedback_y, "g1p": common_y, "g1n": common_y}
+rails_vss = [rail_y(p) for p, entry in enumerate(STACK) if entry[:2] == ("rail", "vss")]
+for net in SPINES:
+    for side in (-1, 1):
+        x = spine_x(net, side)
+        if x is None:
+            continue
+        levels = tracks.get(net, []) + (rails_vss if net == "vss" else [reach[net]])
+        box(M3, x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
+        for y in tracks.get(net, []):
+            if abs(y - reach.get(net, 1e9)) > 0.01:
+                via("Metal2", "Metal3", x, y)
+
+
+def resistor(size, x, pin_y, side):
+    """A vertical rppd whose first pin sits at (x, pin_y) and whose body runs up (side 1) or down (-1)."""
+    width, length = size
+    cell = variant("rppd", w=um(width), l=um(length), b=0)
+    pins = shapes(cell, M1)
+    first = pins[0] if side > 0 else pins[-1]
+    dx, dy = x - width / 2, pin_y - first.center().y
+    place(cell, dx, dy)
+    other = pins[-1] if side > 0 else pins[0]
+    return other.center().y + dy, (other.left + dx, other.bottom + dy, other.right + dx, other.top + dy)
+
+
+# feedback resistors and the pdin, dmin pins
+pdin_y, pdin_pin = resistor(RF, spine_x("tp", -1), feedback_y, -1)
+via("Metal1", "Metal3", spine_x("tp", -1), feedback_y, 2, 2)
+dmin_y, dmin_pin = resistor(RF, spine_x("tn", 1), feedback_y, -1)
+via("Metal1", "Metal3", spine_x("tn", 1), feedback_y, 2, 2)
+label("pdin", M1, spine_x("tp", -1), pdin_y)
+
+# gain stage resistors and cm1
+for net, side in (("g1p", -1), ("g1n", 1)):
+    x = spine_x(net, side)
+    cm_y, _ = resistor(RCM, x, common_y, 1)
+    via("Metal1", "Metal3", x, common_y, 2, 2)
+    via("Metal1", "Metal2", x, cm_y)
+box(M2, spine_x("g1p", -1) - 0.3, cm_y - 0.15, spine_x("g1n", 1) + 0.3, cm_y + 0.15)
+label("cm1", M2, 0, cm_y)
+
+# dummy branch
+# rd keeps clear of rfn, because their pSD and EXTBlock need 0.31 um between them
+rd_top = dmin_y - 1.3
+box(M1, dmin_pin[0], dmin_pin[1], dmin_pin[2], rd_top)
+dmx_y, dmx_pin = resistor(RD, spine_x("tn", 1), rd_top, -1)
+label("dmin", M1, spine_x("tn", 1), (dmin_y + rd_top) / 2)
+
+# two rows of capacitor units face the dmx rail inside a well of exactly DUMMY_WELL
+cell, active, stripes, gates = unit("cap_p")
+per_row = CAP_COUNT // 2
+enclosure = 0.31
+well_width, well_height = DUMMY_WELL
+cap_gap = snap((well_width - 2 * enclosure - per_row * active.width()) / (per_row - 1) - 0.0025)
+middle = well_height - 2 * enclosure - 2 * active.height()
+well_right = dmx_pin[0] - 0.6
+well_left = well_right - well_width
+dmx_rail = dmx_y - 1.2
+well_bottom = dmx_rail - well_height / 2
+box(NWELL, well_left, well_bottom, well_right, well_bottom + well_height)
+box(M1, well_left + enclosure, dmx_rail - middle / 2, dmx_pin[2], dmx_rail + middle / 2)
+box(M1, dmx_pin[0], dmx_pin[1], dmx_pin[2], dmx_rail)
+taps = int((well_width - 2 * enclosure) // TAP_PITCH)
+for k in range(taps):
+    place(variant("ntap1", w="1u", l="0.6u"), snap(well_left + (k + 0.5) * well_width / taps - 0.5), dmx_rail - 0.3)
+
+vpd_tracks = []
+for side in (1, -1):
+    for k in range(per_row):
+        x0 = well_left + enclosure + k * (active.width() + cap_gap)
+        y0 = well_bottom + enclosure if side > 0 else well_bottom + well_height - enclosure - active.height()
+        dx, dy = x0 - active.left, y0 - active.bottom
+        place(cell, dx, dy)
+        inner, gate_edge = (active.top + dy, active.bottom + dy) if side > 0 else (active.bottom + dy, active.top + dy)
+        for stripe in stripes:
+            box(M1, stripe.left + dx, inner, stripe.right + dx, dmx_rail)
+        center = x0 + active.width() / 2
+        contact, track = gate_edge - side * 0.33, gate_edge - side * 1.0
+        box(POLY, gates[0].left + dx, gate_edge - side * 0.15, gates[-1].right + dx, gate_edge - side * 0.5)
+        via("GatPoly", "Metal1", center, contact)
+        box(M1, center - 0.08, contact, center + 0.08, track - side * 0.105)
+        via("Metal1", "Metal2", center, track)
+    vpd_tracks.append(track)
+
+# mim: top plate to dmx, bottom plate to both vpd tracks
+mim = variant("cmim", w=um(MIM), l=um(MIM))
+mim_right = well_left - 2.5
+mim_left = mim_right - MIM
+place(mim, mim_left, dmx_rail - MIM / 2)
+box(M1, mim_right + 0.8, dmx_rail - RAIL / 2, well_left + enclosure, dmx_rail + RAIL / 2)
+via("Metal1", "TopMetal1", mim_right + 1.6, dmx_rail, 2, 2)
+box(TM1, mim_right - 2.0, dmx_rail - 0.82, mim_right + 1.6, dmx_rail + 0.82)
+for track in vpd_tracks:
+    via("Metal2", "Metal5", mim_right + 0.35, track, 2, 2)
+    box(M2, mim_right, track - 0.15, well_right, track + 0.15)
+label("vpd", M2, mim_right + 0.35, vpd_tracks[0])
+
+# port labels
+rails = {entry[1]: position for position, entry in enumerate(STACK) if entry[0] == "rail"}
+for net, position in rails.items():
+    label(net, M1, 0, rail_y(position))
+gate_channel = next(p for p, entry in enumerate(STACK) if entry[0] == "tracks" and "tiap" in entry[1])
+label("tiap", M2, xl, track_y(gate_channel, "tiap"))
+label("tian", M2, xr, track_y(gate_channel, "tian"))
+label("cm1g", M2, xl, max(tracks["cm1g"]))
+for net, side in (("tp", -1), ("tn", 1), ("g1p", -1), ("g1n", 1)):
+    label(net, M3, spine_x(net, side), sum(tracks[net]) / len(tracks[net]))
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write(os.environ.get("CORE_GDS", "build/gds/core.gds"))
