@@ -1,17 +1,18 @@
 * funtia receive channel, top level
 
 .subckt funtia vdd vss vpd pdin ibias outp outn
-xchannel vdd vss vpd pdin ibias outp outn pdin cm1 cm1 cm2 cm2 integ integ funtia_open
+xchannel vdd vss vpd pdin ibias outp outn pdin lg1 lg1 lg2 lg2 integ integ funtia_open
 .ends funtia
 
-* The four feedback loops are closed by the wrapper above. The stability testbench breaks
-* them at these pairs: tiap against pdin, cm1g against cm1, cm2g against cm2, steer against integ.
-.subckt funtia_open vdd vss vpd pdin ibias outp outn tiap cm1 cm1g cm2 cm2g integ steer
-xcore vdd vss vpd pdin dmin tiap dmin tp tn cm1 cm1g g1p g1n core
-xgain vdd vss g1p g1n g2p g2n cm2 cm2g gain
+* The feedback loops are closed by the wrapper above. The stability testbench breaks them
+* at these pairs: tiap against pdin, lg1 against lf1 and lg2 against lf2 (the p-half load
+* of each gain stage), steer against integ.
+.subckt funtia_open vdd vss vpd pdin ibias outp outn tiap lf1 lg1 lf2 lg2 integ steer
+xcore vdd vss vpd vnw pdin dmin tiap dmin tp tn lf1 lg1 g1p g1n core
+xgain vdd vss vnw g1p g1n g2p g2n lf2 lg2 gain
 xloop vdd vss pdin dmin tp tn integ steer ibias pbias sref dcloop
 xout vdd vss g2n g2p outp outn ibias fbias outbuf
-xbias vdd vss ibias pbias fbias sref bias
+xbias vdd vss ibias pbias fbias sref vnw bias
 
 * estimated wire loads
 cpdin pdin vss 10f
@@ -22,6 +23,7 @@ cg1p g1p vss 10f
 cg1n g1n vss 10f
 cg2p g2p vss 10f
 cg2n g2n vss 10f
+cvnw vnw vss 20f
 cinteg integ vss 5f
 coutp outp vss 15f
 coutn outn vss 15f
