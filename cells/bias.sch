@@ -4,6 +4,12 @@ K {}
 V {}
 S {}
 E {}
+T {n-well bias, vdd less the vsg of a pmos diode at 10 uA} 1760 -160 0 0 0.4 0.4 {}
+T {tracks the pmos threshold, decoupled to vdd so the wells follow ripple} 1760 -120 0 0 0.4 0.4 {}
+T {diode for the 20 uA bias current} -40 460 0 0 0.4 0.4 {}
+T {pbias referred to vdd} 360 -120 0 0 0.4 0.4 {}
+T {steering device replica plus 10 kohm} 760 620 0 0 0.4 0.4 {}
+T {fbias about 0.15 V below vdd} 1240 -120 0 0 0.4 0.4 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=nbias}

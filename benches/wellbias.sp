@@ -1,0 +1,173 @@
+funtia n-well forward bias and signal-path operating points
+
+* corner, the four lines change together
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2 vpd=1.2 iavg=100u
+
+.option method=gear reltol=1e-4
+.param forward=0
+.csparam vdd={vdd}
+
+* tia inverter of one half, well driven from vwell
+vsupply1 supply1 0 {vdd}
+vwell1 well1 0 {vdd - forward}
+xtn1 tia tia 0 0 sg13_lv_nmos w=24u l=0.18u ng=16
+xtp1 tia tia supply1 well1 sg13_lv_pmos w=48u l=0.18u ng=32
+
+* transconductor of one gain-stage half, 16 units
+vsupply2 supply2 0 {vdd}
+vwell2 well2 0 {vdd - forward}
+xgn2 stage stage 0 0 sg13_lv_nmos w=16u l=0.18u ng=16
+xgp2 stage stage supply2 well2 sg13_lv_pmos w=24u l=0.13u ng=16
+
+* whole channel at the photocurrent iavg, with its own well bias
+.include $ROOT/build/netlist/core.spice
+.include $ROOT/build/netlist/gain.spice
+.include $ROOT/build/netlist/dcloop.spice
+.include $ROOT/build/netlist/outbuf.spice
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/benches/fixture.sp
+xdut vdd 0 vpd pdin ibias outp outn funtia
+vsup vsrc 0 dc {vdd} ac 0
+ipd vpd pdx dc {iavg}
+
+.control
+set num_threads=1
+setplot new
+set table = $curplot
+compose forward_bias values 0 0.1 0.2 0.3 0.4 0.5
+let count = length(forward_bias)
+let tia_vth = vector(count)
+let tia_current = vector(count)
+let tia_gm = vector(count)
+let tia_well = vector(count)
+let stage_vth = vector(count)
+let stage_current = vector(count)
+let stage_gm = vector(count)
+let stage_well = vector(count)
+
+* sweep of the forward bias on the two inverters
+let index = 0
+while index < count
+  let value = forward_bias[index]
+  alterparam forward = $&value
+  reset
+  op
+  let {$table}.tia_vth[{$table}.index] = abs(@n.xtp1.nsg13_lv_pmos[vth])
+  let {$table}.tia_current[{$table}.index] = @n.xtn1.nsg13_lv_nmos[ids]
+  let {$table}.tia_gm[{$table}.index] = @n.xtn1.nsg13_lv_nmos[gm] + @n.xtp1.nsg13_lv_pmos[gm]
+  let {$table}.tia_well[{$table}.index] = abs(i(vwell1))
+  let {$table}.stage_vth[{$table}.index] = abs(@n.xgp2.nsg13_lv_pmos[vth])
+  let {$table}.stage_current[{$table}.index] = @n.xgn2.nsg13_lv_nmos[ids]
+  let {$table}.stage_gm[{$table}.index] = @n.xgn2.nsg13_lv_nmos[gm] + @n.xgp2.nsg13_lv_pmos[gm]
+  let {$table}.stage_well[{$table}.index] = abs(i(vwell2))
+  setplot $table
+  let index = index + 1
+end
+
+echo
+echo "forward bias sweep, vdd =" $&vdd
+echo "forward bias V          " $&forward_bias
+let shown = nint(1000*tia_vth)
+echo "tia pmos vth mV         " $&shown
+let shown = nint(1000*tia_current*1e3)/1000
+echo "tia current mA          " $&shown
+let shown = nint(100*tia_gm*1e3)/100
+echo "tia Gm mS               " $&shown
+let shown = nint(100*tia_gm/tia_gm[0])/100
+echo "tia Gm ratio            " $&shown
+let shown = tia_well*1e9
+echo "tia well current nA     " $&shown
+let shown = nint(1000*stage_vth)
+echo "stage pmos vth mV       " $&shown
+let shown = nint(1000*stage_current*1e6)/1000
+echo "stage current uA        " $&shown
+let shown = nint(100*stage_gm*1e3)/100
+echo "stage Gm mS             " $&shown
+let shown = nint(100*stage_gm/stage_gm[0])/100
+echo "stage Gm ratio          " $&shown
+let shown = stage_well*1e9
+echo "stage well current nA   " $&shown
+
+* channel at its own well bias
+alterparam forward = 0
+reset
+op
+let vnw = v(xdut.xchannel.vnw)
+let forward_channel = vdd - vnw
+let vddt = v(xdut.xchannel.xcore.vddt)
+let rail_drop_mv = 1000*(v(vdd) - vddt)
+* the well current is what the sink draws beyond the diode current
+let well_current_ua = 1e6*(@n.xdut.xchannel.xbias.xwn.nsg13_lv_nmos[ids] - @n.xdut.xchannel.xbias.xwp.nsg13_lv_pmos[ids])
+let supply_ma = -1000*i(vsup)
+echo
+echo "channel at iavg"
+print vnw forward_channel vddt rail_drop_mv well_current_ua supply_ma
+
+* ripple transfer from the vdd port to the tia rail
+alter vsup acmag=1
+ac dec 40 1meg 10g
+let rail = mag(v(xdut.xchannel.xcore.vddt)/v(vdd))
+let rail_corner = -1
+let rail_1g = -1
+meas ac rail_corner when rail=0.7071 fall=1
+meas ac rail_1g find rail at=1g
+if rail_corner > 0
+  let rail_corner_mhz = rail_corner/1e6
+  let rail_1g_db = db(rail_1g)
+  print rail_corner_mhz rail_1g_db
+end
+setplot op2
+
+echo
+echo "signal devices of the p half, one unit each, in the order ids (uA), gm (mS), vgs - vth (mV)"
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xtpn0.nsg13_lv_nmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xtpn0.nsg13_lv_nmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xtpn0.nsg13_lv_nmos[vgt])
+echo "tia nmos                    " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xtpp0.nsg13_lv_pmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xtpp0.nsg13_lv_pmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xtpp0.nsg13_lv_pmos[vgt])
+echo "tia pmos                    " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xatpn0.nsg13_lv_nmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xatpn0.nsg13_lv_nmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xatpn0.nsg13_lv_nmos[vgt])
+echo "gain 1 transconductor nmos  " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xatpp0.nsg13_lv_pmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xatpp0.nsg13_lv_pmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xatpp0.nsg13_lv_pmos[vgt])
+echo "gain 1 transconductor pmos  " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xalpn0.nsg13_lv_nmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xalpn0.nsg13_lv_nmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xalpn0.nsg13_lv_nmos[vgt])
+echo "gain 1 load nmos            " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xalpp0.nsg13_lv_pmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xalpp0.nsg13_lv_pmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xalpp0.nsg13_lv_pmos[vgt])
+echo "gain 1 load pmos            " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xaxpn0.nsg13_lv_nmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xaxpn0.nsg13_lv_nmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xaxpn0.nsg13_lv_nmos[vgt])
+echo "gain 1 cross nmos           " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xaxpp0.nsg13_lv_pmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xaxpp0.nsg13_lv_pmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xaxpp0.nsg13_lv_pmos[vgt])
+echo "gain 1 cross pmos           " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[vgt])
+echo "gain 1 gate shunt           " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xgain.xbtpn0.nsg13_lv_nmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xgain.xbtpn0.nsg13_lv_nmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xgain.xbtpn0.nsg13_lv_nmos[vgt])
+echo "gain 2 transconductor nmos  " $&unit_ids $&unit_gm $&unit_vgt
+let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xgain.xbtpp0.nsg13_lv_pmos[ids]))/100
+let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xgain.xbtpp0.nsg13_lv_pmos[gm])/1000
+let unit_vgt = nint(1000*@n.xdut.xchannel.xgain.xbtpp0.nsg13_lv_pmos[vgt])
+echo "gain 2 transconductor pmos  " $&unit_ids $&unit_gm $&unit_vgt
+.endc
+.end
