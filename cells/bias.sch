@@ -53,7 +53,7 @@ C {lab_pin.sym} 1280 300 0 0 {name=l25 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1320 270 0 1 {name=l26 sig_type=std_logic lab=fbias}
 C {lab_pin.sym} 1320 330 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 300 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=wp l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=wp l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l29 sig_type=std_logic lab=vnw}
 C {lab_pin.sym} 1820 -30 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 30 0 1 {name=l31 sig_type=std_logic lab=vnw}
