@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {n-well bias, vdd less the vsg of a pmos diode at 10 uA} 1760 -160 0 0 0.4 0.4 {}
+T {n-well bias, vdd less the vsg of a 4u/0.5u pmos diode at 10 uA} 1760 -160 0 0 0.4 0.4 {}
 T {tracks the pmos threshold, decoupled to vdd so the wells follow ripple} 1760 -120 0 0 0.4 0.4 {}
 T {diode for the 20 uA bias current} -40 460 0 0 0.4 0.4 {}
 T {pbias referred to vdd} 360 -120 0 0 0.4 0.4 {}
