@@ -15,14 +15,14 @@ funtia n-well forward bias and signal-path operating points
 * tia inverter of one half, well driven from vwell
 vsupply1 supply1 0 {vdd}
 vwell1 well1 0 {vdd - forward}
-xtn1 tia tia 0 0 sg13_lv_nmos w=24u l=0.18u ng=16
-xtp1 tia tia supply1 well1 sg13_lv_pmos w=48u l=0.18u ng=32
+xtn1 tia tia 0 0 sg13_lv_nmos w=36u l=0.25u ng=24
+xtp1 tia tia supply1 well1 sg13_lv_pmos w=54u l=0.18u ng=36
 
-* transconductor of one gain-stage half, 16 units
+* transconductor of one gain-stage half, 17 units
 vsupply2 supply2 0 {vdd}
 vwell2 well2 0 {vdd - forward}
-xgn2 stage stage 0 0 sg13_lv_nmos w=16u l=0.18u ng=16
-xgp2 stage stage supply2 well2 sg13_lv_pmos w=24u l=0.13u ng=16
+xgn2 stage stage 0 0 sg13_lv_nmos w=17u l=0.18u ng=17
+xgp2 stage stage supply2 well2 sg13_lv_pmos w=25.5u l=0.13u ng=17
 
 * whole channel at the photocurrent iavg, with its own well bias
 .include $ROOT/build/netlist/core.spice
@@ -124,6 +124,9 @@ end
 setplot op2
 
 echo
+let shunt_ms = nint(1000*1e3*@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[gds])/1000
+let shunt_vgt = nint(1000*@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[vgt])
+echo "gate shunt unit, gds (mS) and vgs - vth (mV)" $&shunt_ms $&shunt_vgt
 echo "signal devices of the p half, one unit each, in the order ids (uA), gm (mS), vgs - vth (mV)"
 let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xtpn0.nsg13_lv_nmos[ids]))/100
 let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xtpn0.nsg13_lv_nmos[gm])/1000
@@ -157,10 +160,6 @@ let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xaxpp0.nsg13_lv_pmos[ids]
 let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xaxpp0.nsg13_lv_pmos[gm])/1000
 let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xaxpp0.nsg13_lv_pmos[vgt])
 echo "gain 1 cross pmos           " $&unit_ids $&unit_gm $&unit_vgt
-let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[ids]))/100
-let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[gm])/1000
-let unit_vgt = nint(1000*@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[vgt])
-echo "gain 1 gate shunt           " $&unit_ids $&unit_gm $&unit_vgt
 let unit_ids = nint(100*1e6*abs(@n.xdut.xchannel.xgain.xbtpn0.nsg13_lv_nmos[ids]))/100
 let unit_gm = nint(1000*1e3*@n.xdut.xchannel.xgain.xbtpn0.nsg13_lv_nmos[gm])/1000
 let unit_vgt = nint(1000*@n.xdut.xchannel.xgain.xbtpn0.nsg13_lv_nmos[vgt])
