@@ -1,6 +1,6 @@
 funtia n-well forward bias and signal-path operating points
 
-* corner, the four lines change together
+* corner, the lines below change together
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -33,7 +33,13 @@ xgp2 stage stage supply2 well2 sg13_lv_pmos w=25.5u l=0.13u ng=17
 .include $ROOT/benches/fixture.sp
 xdut vdd 0 vpd pdin ibias outp outn funtia
 vsup vsrc 0 dc {vdd} ac 0
-ipd vpd pdx dc {iavg}
+ipd vpd pdx dc {iavg} ac 0
+
+* copy of the dummy branch, held at the level of the channel's dummy input
+vdummy dummy 0 dc 0.55 ac 0
+xdummy_mos dummy vpd dummy dummy sg13_lv_pmos w=2u l=1u ng=1 m=8
+xdummy_mim dummy vpd cap_cmim w=6.95u l=6.95u m=1
+xdummy_well dummy dummy 0 isolbox l=20u w=20u
 
 .control
 set num_threads=1
@@ -98,6 +104,8 @@ alterparam forward = 0
 reset
 op
 let vnw = v(xdut.xchannel.vnw)
+let dummy_level = v(xdut.xchannel.dmin)
+set dummy_dc = "$&dummy_level"
 let forward_channel = vdd - vnw
 let vddt = v(xdut.xchannel.xcore.vddt)
 let rail_drop_mv = 1000*(v(vdd) - vddt)
@@ -121,7 +129,50 @@ if rail_corner > 0
   let rail_1g_db = db(rail_1g)
   print rail_corner_mhz rail_1g_db
 end
-setplot op2
+alter vsup acmag=0
+
+* stage by stage from the photodiode, midband
+alter ipd acmag=1
+ac dec 40 1meg 30g
+let tia = v(xdut.xchannel.tp) - v(xdut.xchannel.tn)
+let stage1 = v(xdut.xchannel.g1p) - v(xdut.xchannel.g1n)
+let stage2 = v(xdut.xchannel.g2p) - v(xdut.xchannel.g2n)
+let channel_mag = mag(v(outp) - v(outn))
+let tia_mag = mag(tia)
+let tia_at_100m = -1
+let tia_bw = -1
+meas ac tia_at_100m find tia_mag at=100meg
+let channel_at_100m = -1
+let channel_max = -1
+meas ac channel_at_100m find channel_mag at=100meg
+meas ac channel_max max channel_mag from=100meg to=30g
+let tia_half = tia_at_100m/sqrt(2)
+meas ac tia_bw when tia_mag=tia_half fall=last
+let gain1_mag = mag(stage1/tia)
+let gain2_mag = mag(stage2/stage1)
+let to_g2 = -real(stage2)
+let gain1_at_100m = -1
+let gain2_at_100m = -1
+let to_g2_at_100m = 0
+meas ac gain1_at_100m find gain1_mag at=100meg
+meas ac gain2_at_100m find gain2_mag at=100meg
+meas ac to_g2_at_100m find to_g2 at=100meg
+if tia_bw > 0
+  let tia_zt_db = db(tia_at_100m)
+  let tia_bw_ghz = tia_bw/1e9
+  let g2n_minus_g2p_kohm = to_g2_at_100m/1e3
+  let peaking_db = db(channel_max/channel_at_100m)
+  print tia_zt_db tia_bw_ghz gain1_at_100m gain2_at_100m g2n_minus_g2p_kohm peaking_db
+end
+
+* dummy capacitance at its own bias
+alter vdummy dc = $dummy_dc
+alter ipd acmag=0
+alter vdummy acmag=1
+ac lin 1 100meg 100meg
+let dummy_ff = -1e15*imag(i(vdummy))/(2*pi*100e6)
+echo "dummy input level V and capacitance fF" $dummy_dc
+print dummy_ff
 
 echo
 let shunt_ms = nint(1000*1e3*@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[gds])/1000

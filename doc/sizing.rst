@@ -1,14 +1,304 @@
 Device sizing
 =============
 
-The TIA core and the gain stages of funtia are self-biased CMOS inverters of
-``sg13_lv_nmos`` and ``sg13_lv_pmos``. This page holds the device and inverter
-figures from which their lengths and widths were drawn, for eight channel lengths at
-the tt and ss_cold corners, and the sizes chosen for the first cut of the channel. It
-is a design aid and takes no part in sign-off.
+The signal path of funtia is built of self-biased CMOS inverters of ``sg13_lv_nmos``
+and ``sg13_lv_pmos``: the pseudo-differential TIA pair, and two gain stages whose
+differential gain is a ratio of like inverters. ss_cold (ss, 1.08 V, -40 °C) sets the
+sizes, because there the inverters sit within about 100 mV of threshold. This page
+holds the chosen sizes, the figures that they give at the four sign-off corners, the
+characterisation of the n-well forward bias, and the length sweep from which the
+channel lengths were taken. It is a design aid and takes no part in sign-off.
+
+Signal path
+-----------
+
+Each TIA half is an inverter of 12 units with an rppd feedback resistor RF. The TIA
+pMOS sources sit on a local rail vddt, fed from vdd through rppd and decoupled to vss
+by nMOS gate capacitance, and every pMOS well of the TIA and the gain stages sits on
+vnw, a forward bias set by the bias cell. The dummy branch on the n side holds the
+photodiode's 200 fF at the dummy input's own level.
+
+Each gain-stage half contains three inverters built from one unit (nMOS 1 µm at
+0.18 µm, pMOS 1.5 µm at 0.13 µm):
+
+* a transconductor of T units, gate on the stage input;
+* a load of L units, whose gate is fed from its own output through rppd, so that it
+  is a diode at low frequency and an active inductor at high frequency;
+* a cross-coupled inverter of X units, gate on the other half's output.
+
+The differential gain is then near T/(L - X) and the common-mode gain near
+T/(L + X), both ratios of like devices, so they hold over corners and photocurrent.
+With T = 17, L = 24 and X = 12 the stage gives 1.05 to 1.22 and its common-mode gain
+stays between 0.39 and 0.46. The nMOS is drawn at 0.18 µm, where its threshold is
+lower than at 0.13 µm, so the nMOS is the stronger device at every corner, which
+lowers the inverter's supply gain.
+
+The peaking of the active-inductor load follows the product of the load's Gm and its
+gate resistance, and the load's Gm spreads about eight times from ss_cold to ff_cold.
+Each gate resistor is therefore shunted by four nMOS units with their gates at vdd.
+They are off at ss_cold (Vgs - Vth of -46 mV), where the peaking is wanted, and
+conduct at the faster corners, where it is not. Gain stage 1 is in the core cell and
+gain stage 2 is the gain cell, with the same circuit and sizes.
+
+==========  ======================  =====================  =====  ===============================================
+Block       Device                  W/L (µm)               Units  Reason
+==========  ======================  =====================  =====  ===============================================
+core        TIA nMOS                3/0.25, ng=2           12     lower threshold than 0.18 µm at ss_cold
+core        TIA pMOS                4.5/0.18, ng=3         12     trip near mid-rail with the forward bias
+core        RF                      rppd 1/3.85            1      about 1.06 kOhm at tt, for Zt and noise
+core        rail resistor           rppd 2/1               8      about 20 Ohm, 12 mV drop at ss_cold
+core        rail decoupling         nMOS 10/10, ng=2       36     about 50 pF, rail corner near 150 MHz
+core        dummy MOS               pMOS 2/1               8      gate at vpd, n-well at the dummy node
+core        dummy MIM               cap_cmim 6.95 x 6.95   1      about 72 fF, moves against the MOS share
+core        dummy junction          isolbox 20 x 20        1      n-well junction, steady over the corners
+core        dummy series            rppd 4/0.5             1      the photodiode's 50 Ohm
+gain        transconductor          1/0.18 and 1.5/0.13    17     nominal gain 17/(24 - 12)
+gain        load                    1/0.18 and 1.5/0.13    24     nominal common-mode gain 17/(24 + 12)
+gain        cross-coupled           1/0.18 and 1.5/0.13    12     raises the differential gain only
+gain        load gate resistor      rppd 0.5/0.95          1      about 620 Ohm, peaking at the slow corners
+gain        gate resistor shunt     nMOS 5/0.13            4      on at the fast corners only
+bias        well bias diode         pMOS 4/0.5, well vnw   1      forward bias from 0.41 V to 0.49 V
+bias        well bias sink          nMOS 1/1               1      10 uA from the 20 uA reference
+bias        well decoupling         cap_cmim 25 x 25       1      about 0.9 pF from vnw to vdd
+==========  ======================  =====================  =====  ===============================================
+
+The gain-stage devices are counted per half. Every matched device is drawn as separate
+unit instances, at least eight to a device except the single resistors.
+
+Figures over the corners
+------------------------
+
+The transimpedance, bandwidth and noise come from ``signoff sim signoff/funtia.toml ac``
+and ``noise``, the margins and common-mode gains from ``stb``, each at its corner with
+``--samples 0``, over iavg = 0, 100 µA and 200 µA (noise at 200 µA, margins at 0 and
+200 µA). The peaking of the channel's transimpedance above its 100 MHz value comes from
+``benches/wellbias.sp`` at the same three photocurrents. The columns give the range
+over photocurrent, or the worst value.
+
+=======  ============  ============  ============  ==========  ==========  ===========  =========  =========
+Corner   Zt (dBOhm)    BW (GHz)      Peaking (dB)  Noise (µA)  TIA PM (°)  Load PM (°)  CM gain 1  CM gain 2
+=======  ============  ============  ============  ==========  ==========  ===========  =========  =========
+ss_cold  61.2 to 61.7  1.61 to 1.64  0.80          0.614       69.3        60.5         0.45       0.46
+tt       59.8 to 60.2  2.67 to 2.89  0.69          0.603       70.6        56.0         0.43       0.46
+ss_hot   60.1 to 60.2  1.79 to 1.86  0.38          0.759       70.5        62.0         0.44       0.44
+ff_cold  59.0 to 59.6  3.01 to 3.32  0.00          0.516       72.8        56.0         0.42       0.46
+=======  ============  ============  ============  ==========  ==========  ===========  =========  =========
+
+Every figure meets its target except the bandwidth at ss_cold, which stays 8 % short
+of 1.75 GHz (the design failures page has the attempts). The load phase margin is the
+lowest of the two gain stages' load loops. The PRBS-7 transient gives no bit errors and
+an eye of at least 97.9 % at every corner, and 11.6 mW to 11.8 mW at tt, above the
+8 mW budget and within the specification's 20 mW.
+
+Budget by stage
+---------------
+
+The TIA alone (tp - tn), the gain of each stage and the transimpedance to the gain 2
+outputs are taken at 100 MHz in the closed channel at iavg = 100 µA by
+``benches/wellbias.sp``, which also gives the supply current. The offset loop that will
+sense the gain 2 outputs sees the gain from pdin to v(g2n) - v(g2p), which is positive
+at every corner and photocurrent and spreads by less than 1.4 times.
+
+=======  ==============  ============  ======  ======  =================  ==================  ================  ===========
+Corner   TIA Zt (dBOhm)  TIA BW (GHz)  Gain 1  Gain 2  pdin to g2 (kOhm)  Channel Zt (dBOhm)  Channel BW (GHz)  Supply (mA)
+=======  ==============  ============  ======  ======  =================  ==================  ================  ===========
+ss_cold  59.8            1.63          1.18    1.19    1.34 to 1.43       61.2                1.62              2.6
+tt       59.5            2.17          1.09    1.16    1.16 to 1.21       60.0                2.78              9.6
+ss_hot   59.9            1.67          1.11    1.13    1.23 to 1.24       60.1                1.83              5.3
+ff_cold  58.8            2.62          1.08    1.16    1.05 to 1.12       59.3                3.15              18.4
+=======  ==============  ============  ======  ======  =================  ==================  ================  ===========
+
+At ss_cold the TIA alone reaches only about 1.63 GHz, and the channel's bandwidth is
+held there by the TIA, not by the gain stages, whose load peaking lifts the response by
+about 0.8 dB near 0.85 GHz. A larger RF raises Zt and lowers the noise of every stage
+after the TIA, but the TIA's bandwidth then falls roughly as the square root of RF.
+RF was raised to 1.06 kOhm for the noise at ss_hot, and the transimpedance at every
+corner is at least 59 dBOhm.
+
+N-well forward bias
+-------------------
+
+The bias cell sets vnw to vdd less the source-gate voltage of a 4 µm pMOS diode
+carrying 10 µA, with the diode's own well on vnw, and decouples vnw to vdd with
+cap_cmim so that the wells follow supply ripple with the sources. The bias tracks the
+pMOS threshold, so the forward bias is largest at ss_cold. The well current is what the
+10 µA sink draws beyond the diode's own current, that is the forward current of every
+source-to-well junction on vnw (about 430 µm of pMOS). At 125 °C it is about 2 µA; a
+larger well current would lift vnw and so limit itself.
+
+=======  =======  ================  =================
+Corner   vnw (V)  Forward bias (V)  Well current (µA)
+=======  =======  ================  =================
+ss_cold  0.592    0.485             < 0.001
+tt       0.755    0.436             0.00265
+ss_hot   0.664    0.411             1.92
+ff_cold  0.884    0.418             < 0.001
+=======  =======  ================  =================
+
+The two tables below sweep the forward bias on a copy of one TIA half (36 µm nMOS at
+0.25 µm, 54 µm pMOS at 0.18 µm) and of one transconductor (17 units) from
+``benches/wellbias.sp``, each self-biased at its trip point with its well driven from a
+source. The threshold is the model's pMOS ``vth`` at the bias, the current is the
+inverter's, and the well current is drawn from the well source.
+
+TIA half
+~~~~~~~~
+
+=======  ================  =============  ============  =======  ========  =================
+Corner   Forward bias (V)  pMOS vth (mV)  Current (mA)  Gm (mS)  Gm ratio  Well current (nA)
+=======  ================  =============  ============  =======  ========  =================
+ss_cold  0.0               484            0.164         5.46     1.00      < 0.01
+         0.1               468            0.188         5.94     1.09      < 0.01
+         0.2               452            0.215         6.47     1.18      < 0.01
+         0.3               435            0.246         7.04     1.29      < 0.01
+         0.4               416            0.282         7.68     1.41      < 0.01
+         0.5               397            0.326         8.40     1.54      < 0.01
+tt       0.0               398            0.822         13.02    1.00      < 0.01
+         0.1               381            0.883         13.60    1.04      < 0.01
+         0.2               364            0.951         14.22    1.09      < 0.01
+         0.3               346            1.028         14.90    1.14      0.0239
+         0.4               326            1.116         15.65    1.20      0.178
+         0.5               304            1.220         16.48    1.27      1.46
+ss_hot   0.0               386            0.424         7.29     1.00      3.05
+         0.1               368            0.461         7.67     1.05      0.951
+         0.2               350            0.502         8.09     1.11      6.09
+         0.3               331            0.550         8.55     1.17      36.8
+         0.4               310            0.606         9.07     1.24      195
+         0.5               286            0.674         9.65     1.32      1.31e+03
+ff_cold  0.0               383            1.749         22.69    1.00      < 0.01
+         0.1               367            1.857         23.51    1.04      < 0.01
+         0.2               350            1.976         24.38    1.07      < 0.01
+         0.3               332            2.111         25.33    1.12      < 0.01
+         0.4               312            2.263         26.37    1.16      < 0.01
+         0.5               291            2.439         27.52    1.21      < 0.01
+=======  ================  =============  ============  =======  ========  =================
+
+Transconductor
+~~~~~~~~~~~~~~
+
+=======  ================  =============  ============  =======  ========  =================
+Corner   Forward bias (V)  pMOS vth (mV)  Current (µA)  Gm (mS)  Gm ratio  Well current (nA)
+=======  ================  =============  ============  =======  ========  =================
+ss_cold  0.0               522            45.9          1.96     1.00      < 0.01
+         0.1               508            53.3          2.17     1.11      < 0.01
+         0.2               494            62.0          2.39     1.22      < 0.01
+         0.3               478            72.2          2.64     1.35      < 0.01
+         0.4               462            84.3          2.92     1.49      < 0.01
+         0.5               445            98.8          3.24     1.65      < 0.01
+tt       0.0               415            403.6         7.08     1.00      < 0.01
+         0.1               401            432.4         7.39     1.04      < 0.01
+         0.2               385            464.7         7.72     1.09      < 0.01
+         0.3               369            501.4         8.09     1.14      0.0113
+         0.4               351            543.7         8.50     1.20      0.084
+         0.5               331            593.5         8.96     1.27      0.692
+ss_hot   0.0               418            190.5         3.79     1.00      1.39
+         0.1               403            206.8         3.99     1.05      0.395
+         0.2               387            225.5         4.22     1.11      2.93
+         0.3               370            247.1         4.47     1.18      17.4
+         0.4               351            272.6         4.75     1.26      92.2
+         0.5               331            303.6         5.08     1.34      620
+ff_cold  0.0               393            914.4         12.74    1.00      < 0.01
+         0.1               378            967.4         13.18    1.03      < 0.01
+         0.2               362            1026.5        13.66    1.07      < 0.01
+         0.3               346            1092.9        14.18    1.11      < 0.01
+         0.4               328            1168.6        14.76    1.16      < 0.01
+         0.5               309            1256.5        15.41    1.21      < 0.01
+=======  ================  =============  ============  =======  ========  =================
+
+At ss_cold 0.5 V of forward bias raises the TIA's Gm 1.5 times and the
+transconductor's 1.65 times, against 1.2 to 1.3 times at ff_cold, where the threshold
+is already low. The well current stays below 0.01 nA at the cold corners and reaches
+about 1.2 µA for the TIA half and 0.6 µA for the transconductor at 0.5 V and 125 °C.
+
+TIA rail and dummy branch
+-------------------------
+
+The rail filter is eight rppd of 2 µm by 1 µm in parallel, about 20 Ohm, against 36
+nMOS gate capacitors of 10 µm by 10 µm, about 50 pF. The table gives the drop from the
+vdd port to vddt, the frequency at which the ripple on vddt falls to 0.707 of the ripple
+at the port, and the ripple left at 1 GHz. The drop is largest at ff_cold, where the
+TIA pair draws the most current, and stays under 15 mV at ss_cold.
+
+The dummy branch is a copy of the photodiode's 200 fF made of three parts that move
+differently over the corners: eight pMOS gate capacitors with the gate at vpd and the
+n-well on the dummy node (in depletion, so they fall at ss_cold), a cap_cmim that moves
+with the capacitor corner, and an n-well junction that hardly moves. The deck measures
+a copy of the branch held at the dummy input's own DC level at 100 MHz.
+
+=======  ==============  =================  ====================  ===============  ==============
+Corner   Rail drop (mV)  Rail corner (MHz)  Ripple at 1 GHz (dB)  Dummy input (V)  Dummy (fF)
+=======  ==============  =================  ====================  ===============  ==============
+ss_cold  11.6 to 13.3    148                -15.8                 0.527 to 0.543   193.7 to 194.8
+tt       37.2 to 38.8    144                -15.3                 0.556 to 0.566   204.9 to 206.3
+ss_hot   22.4 to 24.1    152                -15.5                 0.515 to 0.528   206.1 to 208.0
+ff_cold  63.0 to 64.4    131                -15.0                 0.589 to 0.597   196.8 to 198.1
+=======  ==============  =================  ====================  ===============  ==============
+
+The dummy stays within 8 fF of 200 fF. What remains is the MOS share's temperature
+dependence (about 65 fF at ss_cold against 78 fF at ss_hot), which no mix of the three
+parts removes.
+
+Operating points
+----------------
+
+One unit of each signal device of the p half in the closed channel at iavg = 100 µA,
+from ``benches/wellbias.sp``. The load and cross-coupled devices of gain stage 2 sit
+at the same levels as those of gain stage 1. The gain 1 transconductor's nMOS has the
+least overdrive at ss_cold, because the TIA output sits about 40 mV below the gain
+stage's own output level.
+
+==========================  ===============  ===============  ======================  ===============  ===============  ======================
+Device                      Id ss_cold (µA)  gm ss_cold (mS)  Vgs - Vth ss_cold (mV)  Id ff_cold (µA)  gm ff_cold (mS)  Vgs - Vth ff_cold (mV)
+==========================  ===============  ===============  ======================  ===============  ===============  ======================
+TIA nmos                    23.90            0.348            100                     140.36           1.039            261
+TIA pmos                    23.17            0.293            127                     139.43           0.834            324
+Gain 1 transconductor nmos  3.38             0.066            43                      34.36            0.303            208
+Gain 1 transconductor pmos  8.43             0.119            104                     103.26           0.505            394
+Gain 1 load nmos            7.11             0.109            86                      82.32            0.499            328
+Gain 1 load pmos            4.24             0.077            61                      51.57            0.356            275
+Gain 1 cross nmos           6.30             0.101            79                      85.49            0.509            334
+Gain 1 cross pmos           4.87             0.084            69                      49.36            0.348            268
+Gain 2 transconductor nmos  6.99             0.108            86                      81.16            0.493            328
+Gain 2 transconductor pmos  4.33             0.078            62                      52.54            0.361            276
+==========================  ===============  ===============  ======================  ===============  ===============  ======================
+
+The gate-resistor shunt units carry no DC current. The four units of one half conduct
+0.07 mS at ss_cold (Vgs - Vth of -46 mV), 0.66 mS at ss_hot, 1.5 mS at tt and 3.3 mS at
+ff_cold (130 mV), against 1.6 mS for the 620 Ohm rppd that they shunt.
+
+Stability testbench
+-------------------
+
+``benches/stb.sp`` breaks the TIA loop at the inverter input, each gain stage's p-half
+load loop between the far end of its gate resistor (lf1, lf2) and the load gate (lg1,
+lg2), and the offset loop at the integrator, and finds each loop gain by double
+injection. With its load loop broken, a stage's cross-coupled pair is a latch, so the
+load loop gain starts near 180° of phase at low frequency. The phase at the last unity
+crossing is wrapped into (-360°, 0°] before the margin is taken. The same testbench
+drives equal currents into pdin and dmin and prints each stage's common-mode gain at
+100 MHz as cm_gain1 (gain 1 over the TIA) and cm_gain2 (gain 2 over gain 1).
+
+Testbenches
+-----------
+
+``benches/wellbias.sp`` selects its corner by the four ``.lib`` lines, ``.temp`` and
+the ``vdd`` and ``vpd`` parameters near its top, and the photocurrent by ``iavg``. It
+includes the cells' netlists from ``build/netlist``, so ``make netlists`` comes first,
+and it is run from a directory that holds the kit's ngspice ``.spiceinit``, with ROOT
+set to the project's root.
+
+.. code-block:: sh
+
+   ROOT=/path/to/funtia PDK=ihp-sg13g2 ngspice -b /path/to/funtia/benches/wellbias.sp
+
+Length sweep
+------------
+
+The channel lengths were taken from a sweep of eight lengths at tt and ss_cold, before
+the well bias was added. Its figures are for wells tied to the sources.
 
 Testbench
----------
+~~~~~~~~~
 
 The figures come from ``benches/sizing.sp``. Three lines near its top select the
 corner, and as committed they select tt (``mos_tt``, 27 °C, VDD = 1.2 V). The ss_cold
@@ -46,7 +336,7 @@ The conditions are these:
   instance.
 
 Mismatch and width ratio
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 ======  ==========  ==========  ===============  =====  ==========================
 L (µm)  σVT n (mV)  σVT p (mV)  σβ/β from L (%)  Wp/Wn  Wp/Wn for VDD/2 at ss_cold
@@ -67,7 +357,7 @@ the tt trip voltage at VDD/2. The last column is the ratio that would centre the
 voltage at ss_cold instead.
 
 Inverter at tt
---------------
+~~~~~~~~~~~~~~
 
 ======  ============  ====================  =========  =========  ===============  ===========  ==========  ====  ===========  ===============  ========
 L (µm)  Vth n/p (mV)  vth at bias n/p (mV)  Trip (mV)  I (µA/µm)  gm/Id n/p (1/V)  Gm/Id (1/V)  Gm (µS/µm)  A     Cgg (fF/µm)  Cgs+Cgb (fF/µm)  fT (GHz)
@@ -83,7 +373,7 @@ L (µm)  Vth n/p (mV)  vth at bias n/p (mV)  Trip (mV)  I (µA/µm)  gm/Id n/p (
 ======  ============  ====================  =========  =========  ===============  ===========  ==========  ====  ===========  ===============  ========
 
 Inverter at ss_cold
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 With the tt ratio the ss_cold trip voltage lies between 527 and 539 mV, against
 VDD/2 = 540 mV.
@@ -102,7 +392,7 @@ L (µm)  Vth n/p (mV)  vth at bias n/p (mV)  Trip (mV)  I (µA/µm)  gm/Id n/p (
 ======  ============  ====================  =========  =========  ===============  ===========  ==========  ====  ===========  ===============  ========
 
 Inverter sized for Gm = 10 mS at ss_cold
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The nMOS width is 10 mS divided by the ss_cold Gm per µm, rounded to 0.1 µm and split
 into fingers of about 2 µm, and the pMOS is at the tt ratio. The deck simulates these
@@ -137,7 +427,7 @@ L (µm)  Cgg tt (fF)  Cgg ss_cold (fF)  Cgs+Cgb ss_cold (fF)  Cgd ss_cold (fF)  
 ======  ===========  ================  ====================  ================  ================  =========================  ==========
 
 Consequences for the TIA
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss_cold the self-biased inverter sits at the nMOS threshold. At 0.13 µm the trip
 voltage (536 mV) is close to the model's vth at that bias (520 mV) and below the
@@ -168,7 +458,7 @@ stability at tt must be checked with these values. The tt supply current of one 
 inverter is 1.20 to 2.34 mA, depending on length.
 
 Length for a Gm of 10 mS at ss_cold
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 For an inverter sized at ss_cold, L = 0.15 µm gives the highest
 Gm/Cgg at ss_cold and the lowest gate capacitance for 10 mS (297 fF), and it needs
@@ -192,36 +482,3 @@ Cgd (fF)             95.8   93.5
 fT (GHz)             16.3   5.4
 RF Cgd pole (GHz)    1.85   1.89
 ===================  =====  =======
-
-Chosen sizes
-------------
-
-An inverter sized for 10 mS at ss_cold puts about 340 fF of gate capacitance on the
-input node at tt, which alone would hold the tt bandwidth well below the 1.75 GHz
-limit. The first cut is therefore sized at tt, where the bandwidth was set by
-simulation of the whole channel, and the TIA runs at L = 0.18 µm, where the threshold
-at ss_cold is lower than at 0.13 µm. The cost is the ss_cold corner, where the
-inverters sit below threshold and the transimpedance and bandwidth fall far below
-their limits (``signoff/pending``). Forward bias of the pMOS wells and a larger TIA
-at 0.15 µm are the next steps there.
-
-A scratch deck of the core cell alone at tt, with the photodiode model and 50 fF on
-each gain-stage output (not kept in the project), gave 58.3 dBOhm and 2.4 GHz for
-the TIA. Its bandwidth hardly moved with nMOS width between 16 µm and 40 µm,
-because the TIA's own Cgg and Cgd grow with Gm.
-
-===========  ================  ==================  =======  =====================================
-Block        Device            W/L (µm)            Units    Reason
-===========  ================  ==================  =======  =====================================
-core         TIA nMOS          3/0.18, ng=2        8        about 13 mS at tt by the table above, lower Vth
-core         TIA pMOS          6/0.18, ng=4        8        trip near 0.6 V at tt
-core         RF                rppd 1/3.5          1        about 970 Ohm
-core         dummy MOS         pMOS 2/1            8        about 77 fF at tt, in depletion
-core         dummy MIM         cap_cmim 8.2x8.2    1        about 103 fF
-gain stages  transconductor    1.5/0.13, 3/0.13    8 + 8    gain near 1.25 with pole near 5.5 GHz
-gain stages  load inverter     0.7/0.13, 1.4/0.13  8 + 8    diode for common mode only
-gain stages  feedback          rppd 1/0.75         1        about 290 Ohm
-dcloop       steering pair     3/0.25              8        wider steering range at ss_cold
-dcloop       OTA input pair    2/4                 4        low Vth at 0.5 V input level
-outbuf       follower          2.5/0.13            8        about 300 uA, 10 GHz on 50 fF
-===========  ================  ==================  =======  =====================================
