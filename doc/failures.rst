@@ -88,9 +88,9 @@ about 2 kOhm           1.81 GHz, 9.7 dB peak   33 dB
 =====================  ======================  ======================
 
 The cross-coupled pair makes it worse, because the load's conductance falls toward 1/R at high frequency
-while the pair's negative conductance stays. Four nMOS units with the gate at vdd now shunt each gate
+while the pair's negative conductance stays. Eight nMOS units with the gate at vdd now shunt each gate
 resistor. They are off at ss_cold, where the peaking is wanted, and conduct at tt and ff_cold. The channel
-peaking is then at most 0.8 dB at every corner and photocurrent.
+peaking is then at most 0.92 dB at every corner and photocurrent.
 
 Noise at ss_hot
 ---------------
@@ -101,6 +101,14 @@ resistors and their shunts at 25 % of the noise power and the two RF at 15 %, th
 inverters and the offset loop. Raising the transconductor to 17 units and RF to about 1.06 kOhm brought it
 to 0.759 uA. A cap_cmim from each load gate to vss, meant to filter the gate resistor noise, was tried
 first and rejected, because it raised the peaking to 4 dB to 8 dB at every corner.
+
+Shunt split into narrow units
+-----------------------------
+
+The gate-resistor shunt was first four units of 5 um. Split into eight units of 2.5 um, so that each half
+has eight instances, it conducted less, because the narrow units have a higher threshold, and the channel
+peaking at tt with 200 uA rose from 0.69 dB to 1.29 dB (``benches/wellbias.sp``). Eight units of 3 um with
+the gate resistor shortened from 0.95 um to 0.93 um hold the peaking at 0.92 dB or less at every corner.
 
 Common-mode gain with 18 transconductor units
 ---------------------------------------------
@@ -124,13 +132,13 @@ ss_cold on the schematic, or with the scratch channel deck where marked.
 
 #. Ratio gain stages with the TIA of the first cut (8 units at 0.18 um, RF of 970 Ohm) and 0.44 V of
    forward bias: 1.62 GHz to 1.66 GHz. The TIA alone reached 1.61 GHz, so the TIA limits the channel.
-#. A larger gate resistance in the loads (about 1.1 kOhm): 1.86 GHz to 1.90 GHz (scratch), but 3.1 dB to
-   3.5 dB of peaking at ss_cold and 1.3 dB at tt and ss_hot, and more noise. Rejected.
+#. A larger gate resistance in the loads (about 0.9 kOhm, with the shunts): 1.86 GHz (scratch), but 3.5 dB
+   of peaking at ss_cold and 1.3 dB at tt and ss_hot, and more noise. Rejected.
 #. A TIA of 12 units with the nMOS at 0.25 um, where its threshold is lower, and 0.485 V of forward bias:
    the TIA alone reached 1.65 GHz and the channel 1.67 GHz at 1 dB of peaking (scratch). The changes for
    noise at ss_hot (RF of 1.06 kOhm, 17 transconductor units) and the rail filter then took it back to
-   1.61 GHz to 1.64 GHz. With 0.517 V of forward bias, beyond the allowed range, it reached 1.74 GHz.
+   1.62 GHz to 1.64 GHz. With 0.517 V of forward bias, beyond the allowed range, it reached 1.74 GHz.
 
-The best figure that keeps every other target is 1.61 GHz at iavg = 0, 8 % short of 1.75 GHz. The inverters
-at 1.08 V and -40 C sit within about 50 mV of threshold (the gain-stage nMOS at 43 mV of Vgs - Vth), and
-the forward bias that the 0.5 V limit allows is already used.
+The best figure that keeps every other target is 1.62 GHz at iavg = 0, about 8 % short of 1.75 GHz. The
+inverters at 1.08 V and -40 C sit within about 100 mV of threshold (the gain 1 transconductor nMOS at
+43 mV of Vgs - Vth), and the forward bias that the 0.5 V limit allows is already used.

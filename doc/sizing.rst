@@ -35,8 +35,8 @@ lowers the inverter's supply gain.
 
 The peaking of the active-inductor load follows the product of the load's Gm and its
 gate resistance, and the load's Gm spreads about eight times from ss_cold to ff_cold.
-Each gate resistor is therefore shunted by four nMOS units with their gates at vdd.
-They are off at ss_cold (Vgs - Vth of -46 mV), where the peaking is wanted, and
+Each gate resistor is therefore shunted by eight nMOS units with their gates at vdd.
+They are off at ss_cold (Vgs - Vth of -58 mV), where the peaking is wanted, and
 conduct at the faster corners, where it is not. Gain stage 1 is in the core cell and
 gain stage 2 is the gain cell, with the same circuit and sizes.
 
@@ -55,15 +55,15 @@ core        dummy series            rppd 4/0.5             1      the photodiode
 gain        transconductor          1/0.18 and 1.5/0.13    17     nominal gain 17/(24 - 12)
 gain        load                    1/0.18 and 1.5/0.13    24     nominal common-mode gain 17/(24 + 12)
 gain        cross-coupled           1/0.18 and 1.5/0.13    12     raises the differential gain only
-gain        load gate resistor      rppd 0.5/0.95          1      about 620 Ohm, peaking at the slow corners
-gain        gate resistor shunt     nMOS 5/0.13            4      on at the fast corners only
+gain        load gate resistor      rppd 0.5/0.93          1      about 610 Ohm, peaking at the slow corners
+gain        gate resistor shunt     nMOS 3/0.13            8      on at the fast corners only
 bias        well bias diode         pMOS 4/0.5, well vnw   1      forward bias from 0.41 V to 0.49 V
 bias        well bias sink          nMOS 1/1               1      10 uA from the 20 uA reference
 bias        well decoupling         cap_cmim 25 x 25       1      about 0.9 pF from vnw to vdd
 ==========  ======================  =====================  =====  ===============================================
 
 The gain-stage devices are counted per half. Every matched device is drawn as separate
-unit instances, at least eight to a device except the single resistors.
+unit instances, at least eight to a device, except the single resistors.
 
 Figures over the corners
 ------------------------
@@ -78,17 +78,17 @@ over photocurrent, or the worst value.
 =======  ============  ============  ============  ==========  ==========  ===========  =========  =========
 Corner   Zt (dBOhm)    BW (GHz)      Peaking (dB)  Noise (µA)  TIA PM (°)  Load PM (°)  CM gain 1  CM gain 2
 =======  ============  ============  ============  ==========  ==========  ===========  =========  =========
-ss_cold  61.2 to 61.7  1.61 to 1.64  0.80          0.614       69.3        60.5         0.45       0.46
-tt       59.8 to 60.2  2.67 to 2.89  0.69          0.603       70.6        56.0         0.43       0.46
-ss_hot   60.1 to 60.2  1.79 to 1.86  0.38          0.759       70.5        62.0         0.44       0.44
-ff_cold  59.0 to 59.6  3.01 to 3.32  0.00          0.516       72.8        56.0         0.42       0.46
+ss_cold  61.2 to 61.7  1.62 to 1.64  0.92          0.613       69.3        60.1         0.45       0.46
+tt       59.8 to 60.2  2.68 to 2.92  0.80          0.601       70.6        55.2         0.43       0.46
+ss_hot   60.1 to 60.2  1.81 to 1.88  0.47          0.757       70.5        61.3         0.44       0.44
+ff_cold  59.0 to 59.6  2.96 to 3.30  0.00          0.514       72.8        55.8         0.42       0.46
 =======  ============  ============  ============  ==========  ==========  ===========  =========  =========
 
-Every figure meets its target except the bandwidth at ss_cold, which stays 8 % short
-of 1.75 GHz (the design failures page has the attempts). The load phase margin is the
-lowest of the two gain stages' load loops. The PRBS-7 transient gives no bit errors and
-an eye of at least 97.9 % at every corner, and 11.6 mW to 11.8 mW at tt, above the
-8 mW budget and within the specification's 20 mW.
+Every figure meets its target except the bandwidth at ss_cold, which stays about 8 %
+short of 1.75 GHz (the design failures page has the attempts). The load phase margin
+is the lowest of the two gain stages' load loops. The PRBS-7 transient gives no bit
+errors and an eye of at least 98.6 % at tt (``prbs``), and 11.4 mW to 11.5 mW at tt,
+above the 8 mW budget and within the specification's 20 mW.
 
 Budget by stage
 ---------------
@@ -102,15 +102,15 @@ at every corner and photocurrent and spreads by less than 1.4 times.
 =======  ==============  ============  ======  ======  =================  ==================  ================  ===========
 Corner   TIA Zt (dBOhm)  TIA BW (GHz)  Gain 1  Gain 2  pdin to g2 (kOhm)  Channel Zt (dBOhm)  Channel BW (GHz)  Supply (mA)
 =======  ==============  ============  ======  ======  =================  ==================  ================  ===========
-ss_cold  59.8            1.63          1.18    1.19    1.34 to 1.43       61.2                1.62              2.6
-tt       59.5            2.17          1.09    1.16    1.16 to 1.21       60.0                2.78              9.6
-ss_hot   59.9            1.67          1.11    1.13    1.23 to 1.24       60.1                1.83              5.3
-ff_cold  58.8            2.62          1.08    1.16    1.05 to 1.12       59.3                3.15              18.4
+ss_cold  59.8            1.63          1.18    1.19    1.34 to 1.43       61.2                1.63              2.6
+tt       59.5            2.17          1.09    1.16    1.16 to 1.21       60.0                2.80              9.6
+ss_hot   59.9            1.67          1.11    1.13    1.23 to 1.24       60.2                1.85              5.3
+ff_cold  58.8            2.62          1.08    1.16    1.05 to 1.12       59.3                3.11              18.4
 =======  ==============  ============  ======  ======  =================  ==================  ================  ===========
 
 At ss_cold the TIA alone reaches only about 1.63 GHz, and the channel's bandwidth is
 held there by the TIA, not by the gain stages, whose load peaking lifts the response by
-about 0.8 dB near 0.85 GHz. A larger RF raises Zt and lowers the noise of every stage
+about 0.9 dB near 0.84 GHz. A larger RF raises Zt and lowers the noise of every stage
 after the TIA, but the TIA's bandwidth then falls roughly as the square root of RF.
 RF was raised to 1.06 kOhm for the noise at ss_hot, and the transimpedance at every
 corner is at least 59 dBOhm.
@@ -262,9 +262,9 @@ Gain 2 transconductor nmos  6.99             0.108            86                
 Gain 2 transconductor pmos  4.33             0.078            62                      52.54            0.361            276
 ==========================  ===============  ===============  ======================  ===============  ===============  ======================
 
-The gate-resistor shunt units carry no DC current. The four units of one half conduct
-0.07 mS at ss_cold (Vgs - Vth of -46 mV), 0.66 mS at ss_hot, 1.5 mS at tt and 3.3 mS at
-ff_cold (130 mV), against 1.6 mS for the 620 Ohm rppd that they shunt.
+The gate-resistor shunt units carry no DC current. The eight units of one half conduct
+0.06 mS at ss_cold (Vgs - Vth of -58 mV), 0.63 mS at ss_hot, 1.5 mS at tt and 3.5 mS at
+ff_cold (119 mV), against 1.6 mS for the 610 Ohm rppd that they shunt.
 
 Stability testbench
 -------------------
