@@ -139,6 +139,11 @@ ss_cold on the schematic, or with the scratch channel deck where marked.
    noise at ss_hot (RF of 1.06 kOhm, 17 transconductor units) and the rail filter then took it back to
    1.62 GHz to 1.64 GHz. With 0.517 V of forward bias, beyond the allowed range, it reached 1.74 GHz.
 
+Wider gain-stage pMOS units (2 um) were also tried after the three attempts: 1.74 GHz at ss_cold with
+200 uA (scratch), but 2.1 dB of peaking there, 3.0 dB at tt and a common-mode gain of 0.51. With 16
+transconductor units and a shorter gate resistor to hold the peaking, the bandwidth fell back to 1.60 GHz
+to 1.65 GHz.
+
 The best figure that keeps every other target is 1.62 GHz at iavg = 0, about 8 % short of 1.75 GHz. The
 inverters at 1.08 V and -40 C sit within about 100 mV of threshold (the gain 1 transconductor nMOS at
 43 mV of Vgs - Vth), and the forward bias that the 0.5 V limit allows is already used.
