@@ -87,8 +87,8 @@ ff_cold  59.0 to 59.6  2.96 to 3.30  0.00          0.514       72.8        55.8 
 Every figure meets its target except the bandwidth at ss_cold, which stays about 8 %
 short of 1.75 GHz (the design failures page has the attempts). The load phase margin
 is the lowest of the two gain stages' load loops. The PRBS-7 transient gives no bit
-errors and an eye of at least 98.6 % at tt (``prbs``), and 11.4 mW to 11.5 mW at tt,
-above the 8 mW budget and within the specification's 20 mW.
+errors and an eye of at least 97.7 % at ss_cold, tt (``prbs``), and 11.4 mW to 11.7 mW
+at tt, above the 8 mW budget and within the specification's 20 mW.
 
 Budget by stage
 ---------------
@@ -265,6 +265,29 @@ Gain 2 transconductor pmos  4.33             0.078            62                
 The gate-resistor shunt units carry no DC current. The eight units of one half conduct
 0.06 mS at ss_cold (Vgs - Vth of -58 mV), 0.63 mS at ss_hot, 1.5 mS at tt and 3.5 mS at
 ff_cold (119 mV), against 1.6 mS for the 610 Ohm rppd that they shunt.
+
+Supply leak without mismatch
+----------------------------
+
+``signoff sim signoff/funtia.toml psrr --samples 0`` gives the supply-to-output gain
+with no mismatch, and each stage's own leak carried to the output. With common-mode
+gains under 0.5 the two gain stages leak 40 dB to 66 dB below the supply, and the TIA
+pair dominates. Its leak grows with photocurrent, because the offset loop's steering
+halves then carry unequal currents. The mismatch samples of the psrr row were not run
+here.
+
+=======  =========  =========  =============  ================  ================
+Corner   iavg (µA)  psrr (dB)  TIA leak (dB)  Gain 1 leak (dB)  Gain 2 leak (dB)
+=======  =========  =========  =============  ================  ================
+ss_cold  0          -42.5      -42.7          -51.4             -64.7
+         200        -29.7      -31.5          -40.1             -46.5
+tt       0          -41.0      -40.7          -48.4             -54.7
+         200        -32.2      -32.4          -55.8             -65.9
+ss_hot   0          -44.6      -44.7          -58.7             -64.7
+         200        -27.3      -27.7          -44.4             -50.4
+ff_cold  0          -40.4      -39.5          -45.1             -56.3
+         200        -32.9      -32.4          -50.6             -66.5
+=======  =========  =========  =============  ================  ================
 
 Stability testbench
 -------------------
