@@ -60,6 +60,7 @@ gain        gate resistor shunt     nMOS 3/0.13            8      on at the fast
 bias        well bias diode         pMOS 4/0.5, well vnw   1      forward bias from 0.41 V to 0.49 V
 bias        well bias sink          nMOS 1/1               1      10 uA from the 20 uA reference
 bias        well decoupling         cap_cmim 25 x 25       1      about 0.9 pF from vnw to vdd
+outbuf      follower                nMOS 2.5/0.13          8      about 300 uA, 10 GHz on 50 fF
 ==========  ======================  =====================  =====  ===============================================
 
 The gain-stage devices are counted per half. Every matched device is drawn as separate
@@ -505,39 +506,6 @@ Cgd (fF)             95.8   93.5
 fT (GHz)             16.3   5.4
 RF Cgd pole (GHz)    1.85   1.89
 ===================  =====  =======
-
-Chosen sizes
-------------
-
-An inverter sized for 10 mS at ss_cold puts about 340 fF of gate capacitance on the
-input node at tt, which alone would hold the tt bandwidth well below the 1.75 GHz
-limit. The first cut is therefore sized at tt, where the bandwidth was set by
-simulation of the whole channel, and the TIA runs at L = 0.18 µm, where the threshold
-at ss_cold is lower than at 0.13 µm. The cost is the ss_cold corner, where the
-inverters sit below threshold and the transimpedance and bandwidth fall far below
-their limits (``signoff/pending``). Forward bias of the pMOS wells and a larger TIA
-at 0.15 µm are the next steps there.
-
-A scratch deck of the core cell alone at tt, with the photodiode model and 50 fF on
-each gain-stage output (not kept in the project), gave 58.3 dBOhm and 2.4 GHz for
-the TIA. Its bandwidth hardly moved with nMOS width between 16 µm and 40 µm,
-because the TIA's own Cgg and Cgd grow with Gm.
-
-===========  ================  ==================  =======  =====================================
-Block        Device            W/L (µm)            Units    Reason
-===========  ================  ==================  =======  =====================================
-core         TIA nMOS          3/0.18, ng=2        8        about 13 mS at tt by the table above, lower Vth
-core         TIA pMOS          6/0.18, ng=4        8        trip near 0.6 V at tt
-core         RF                rppd 1/3.5          1        about 970 Ohm
-core         dummy MOS         pMOS 2/1            8        about 77 fF at tt, in depletion
-core         dummy MIM         cap_cmim 8.2x8.2    1        about 103 fF
-gain stages  transconductor    1.5/0.13, 3/0.13    8 + 8    gain near 1.25 with pole near 5.5 GHz
-gain stages  load inverter     0.7/0.13, 1.4/0.13  8 + 8    diode for common mode only
-gain stages  feedback          rppd 1/0.75         1        about 290 Ohm
-dcloop       steering pair     3/0.25              8        wider steering range at ss_cold
-dcloop       OTA input pair    2/4                 8        low Vth at the gain 2 output level, see below
-outbuf       follower          2.5/0.13            8        about 300 uA, 10 GHz on 50 fF
-===========  ================  ==================  =======  =====================================
 
 Offset cancellation loop
 ------------------------
