@@ -37,9 +37,16 @@ ipd vpd pdx dc {iavg} ac 0
 
 * copy of the dummy branch, held at the level of the channel's dummy input
 vdummy dummy 0 dc 0.55 ac 0
-xdummy_mos dummy vpd dummy dummy sg13_lv_pmos w=2u l=1u ng=1 m=8
-xdummy_mim dummy vpd cap_cmim w=6.95u l=6.95u m=1
-xdummy_well dummy dummy 0 isolbox l=20u w=20u
+xdummy_series dummy dummyx 0 rppd w=4u l=0.5u m=1 b=0
+xdummy_mim dummyx vpd cap_cmim w=8u l=8u m=1
+xdummy_mos0 dummyx vpd dummyx 0 sg13_lv_nmos w=0.8u l=1.2u ng=1 m=1
+xdummy_mos1 dummyx vpd dummyx 0 sg13_lv_nmos w=0.8u l=1.2u ng=1 m=1
+xdummy_mos2 dummyx vpd dummyx 0 sg13_lv_nmos w=0.8u l=1.2u ng=1 m=1
+xdummy_mos3 dummyx vpd dummyx 0 sg13_lv_nmos w=0.8u l=1.2u ng=1 m=1
+xdummy_mos4 dummyx vpd dummyx 0 sg13_lv_nmos w=0.8u l=1.2u ng=1 m=1
+xdummy_mos5 dummyx vpd dummyx 0 sg13_lv_nmos w=0.8u l=1.2u ng=1 m=1
+xdummy_mos6 dummyx vpd dummyx 0 sg13_lv_nmos w=0.8u l=1.2u ng=1 m=1
+xdummy_mos7 dummyx vpd dummyx 0 sg13_lv_nmos w=0.8u l=1.2u ng=1 m=1
 
 .control
 set num_threads=1
@@ -169,10 +176,12 @@ end
 alter vdummy dc = $dummy_dc
 alter ipd acmag=0
 alter vdummy acmag=1
-ac lin 1 100meg 100meg
-let dummy_ff = -1e15*imag(i(vdummy))/(2*pi*100e6)
+ac lin 10 100meg 1g
+let dummy_all = -1e15*imag(i(vdummy))/(2*pi*frequency)
+let dummy_ff = dummy_all[0]
+let dummy_1g_ff = dummy_all[9]
 echo "dummy input level V and capacitance fF" $dummy_dc
-print dummy_ff
+print dummy_ff dummy_1g_ff
 
 echo
 let shunt_ms = nint(1000*1e3*@n.xdut.xchannel.xcore.xasp0.nsg13_lv_nmos[gds])/1000
