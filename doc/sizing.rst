@@ -48,9 +48,8 @@ core        TIA pMOS                4.5/0.18, ng=3         12     trip near mid-
 core        RF                      rppd 1/3.85            1      about 1.06 kOhm at tt, for Zt and noise
 core        rail resistor           rppd 2/1               8      about 20 Ohm, 12 mV drop at ss_cold
 core        rail decoupling         nMOS 10/10, ng=2       36     about 50 pF, rail corner near 150 MHz
-core        dummy MOS               pMOS 2/1               8      gate at vpd, n-well at the dummy node
-core        dummy MIM               cap_cmim 6.95 x 6.95   1      about 72 fF, moves against the MOS share
-core        dummy junction          isolbox 20 x 20        1      n-well junction, steady over the corners
+core        dummy MOS               nMOS 0.8/1.2           8      gate at vpd, inverted at every corner
+core        dummy MIM               cap_cmim 8 x 8         1      about 97 fF, moves against the MOS share
 core        dummy series            rppd 4/0.5             1      the photodiode's 50 Ohm
 gain        transconductor          1/0.18 and 1.5/0.13    17     nominal gain 17/(24 - 12)
 gain        load                    1/0.18 and 1.5/0.13    24     nominal common-mode gain 17/(24 + 12)
@@ -219,24 +218,36 @@ vdd port to vddt, the frequency at which the ripple on vddt falls to 0.707 of th
 at the port, and the ripple left at 1 GHz. The drop is largest at ff_cold, where the
 TIA pair draws the most current, and stays under 15 mV at ss_cold.
 
-The dummy branch is a copy of the photodiode's 200 fF made of three parts that move
-differently over the corners: eight pMOS gate capacitors with the gate at vpd and the
-n-well on the dummy node (in depletion, so they fall at ss_cold), a cap_cmim that moves
-with the capacitor corner, and an n-well junction that hardly moves. The deck measures
-a copy of the branch held at the dummy input's own DC level at 100 MHz.
+The dummy branch copies the photodiode's 200 fF with two parts that move in opposite
+directions over the corners. Eight nMOS gate capacitors have the gate at vpd, source
+and drain on the dummy node and the body at vss. Between 0.53 V (ss_cold) and 0.73 V
+(ff_cold) of gate voltage they are in inversion, so their capacitance follows the oxide
+thickness, about 8 % low at ss and 8 % high at ff. A cap_cmim from the dummy node to vpd
+moves the other way with the capacitor corner. The two shares are nearly equal, about
+103 fF of MOS and 97 fF of MIM at tt. The junctions and the channel's depletion
+capacitance to the substrate are part of the MOS model, and capacitance to vss or to vpd
+is AC ground for the supply alike, so only the total at the dummy input counts. Every
+part is a device that the models, the LVS comparison and the extraction all know.
 
-=======  ==============  =================  ====================  ===============  ==============
-Corner   Rail drop (mV)  Rail corner (MHz)  Ripple at 1 GHz (dB)  Dummy input (V)  Dummy (fF)
-=======  ==============  =================  ====================  ===============  ==============
-ss_cold  11.6 to 13.3    148                -15.8                 0.527 to 0.543   193.7 to 194.8
-tt       37.2 to 38.8    144                -15.3                 0.556 to 0.566   204.9 to 206.3
-ss_hot   22.4 to 24.1    152                -15.5                 0.515 to 0.528   206.1 to 208.0
-ff_cold  63.0 to 64.4    131                -15.0                 0.589 to 0.597   196.8 to 198.1
-=======  ==============  =================  ====================  ===============  ==============
+The units are 1.2 µm long because a long channel has the lower threshold. At ss_cold
+the model gives a threshold of 0.398 V and at least 137 mV of overdrive.
 
-The dummy stays within 8 fF of 200 fF. What remains is the MOS share's temperature
-dependence (about 65 fF at ss_cold against 78 fF at ss_hot), which no mix of the three
-parts removes.
+``benches/wellbias.sp`` measures a copy of the branch, series rppd included, held at
+the dummy input's own DC level, at iavg = 0 and 200 µA. The bench photodiode with its
+50 Ohm reads 200 fF at 100 MHz and 199.2 fF at 1 GHz in the same way.
+
+=======  ===============  =======================  =====================
+Corner   Dummy input (V)  Dummy at 100 MHz (fF)    Dummy at 1 GHz (fF)
+=======  ===============  =======================  =====================
+ss_cold  0.529 to 0.545   197.9 to 200.0           197.0 to 199.1
+tt       0.556 to 0.567   200.3 to 200.8           199.5 to 200.0
+ss_hot   0.516 to 0.530   200.7 to 201.7           199.8 to 200.8
+ff_cold  0.590 to 0.598   199.0 to 199.2           198.3 to 198.5
+=======  ===============  =======================  =====================
+
+The dummy stays within 2.2 fF of the photodiode at both frequencies. Most of what remains
+is at ss_cold, where the overdrive is smallest and the capacitance falls 2 fF as the
+dummy input rises 16 mV from 0 to 200 µA.
 
 Operating points
 ----------------
