@@ -1,6 +1,7 @@
 funtia core transimpedance
 * photodiode, supply impedance and wire loads as in the channel fixture
 .include $ROOT/build/netlist/gain.spice
+.include $ROOT/build/netlist/bias.spice
 vsup vsrc 0 {vdd}
 rsup vsrc vsup1 1
 lsup vsup1 vdd 1n
@@ -9,10 +10,14 @@ cpd vpd pdx 200f
 rpd pdx pdin 50
 ipd vpd pdx dc 0 ac 1
 
-xdut vdd 0 vpd pdin dmin pdin dmin tp tn cm1 cm1 g1p g1n core
+xdut vdd 0 vpd vnw pdin dmin pdin dmin tp tn lf1 lf1 g1p g1n core
+
+* well bias as in the channel
+ibias vdd ibias 20u
+xbias vdd 0 ibias pbias fbias sref vnw bias
 
 * next stage and wires
-xnext vdd 0 g1p g1n g2p g2n cm2 cm2 gain
+xnext vdd 0 vnw g1p g1n g2p g2n lf2 lf2 gain
 cpdin pdin 0 10f
 cdmin dmin 0 10f
 ctp tp 0 5f
@@ -21,6 +26,7 @@ cg1p g1p 0 10f
 cg1n g1n 0 10f
 cg2p g2p 0 25f
 cg2n g2n 0 25f
+cvnw vnw 0 20f
 
 .control
 set num_threads=1

@@ -3,50 +3,96 @@ import pya
 
 # unit devices (um)
 UNITS = {
-    "tia_p": ("pmos", 6.0, 0.18, 4),
-    "tia_n": ("nmos", 3.0, 0.18, 2),
-    "gm_p": ("pmos", 3.0, 0.13, 1),
-    "gm_n": ("nmos", 1.5, 0.13, 1),
-    "load_p": ("pmos", 1.4, 0.13, 1),
-    "load_n": ("nmos", 0.7, 0.13, 1),
+    "tia_p": ("pmos", 4.5, 0.18, 3),
+    "tia_n": ("nmos", 3.0, 0.25, 2),
+    "gain_p": ("pmos", 1.5, 0.13, 1),
+    "gain_n": ("nmos", 1.0, 0.18, 1),
+    "shunt": ("nmos", 3.0, 0.13, 1),
+    "rail_cap": ("nmos", 10.0, 10.0, 2),
     "cap_p": ("pmos", 2.0, 1.0, 1),
 }
-COUNT = 8
+TIA_COUNT = 12
+SHUNT_COUNT = 8
+RAIL_CAPS_PER_ROW = 4
+RAIL_CAP_ROWS = 9
+RAIL_RESISTORS_PER_SIDE = 4
 CAP_COUNT = 8
 
 # resistors (w, l) and the dummy mim side (um)
-RF = (1.0, 3.5)
+RF = (1.0, 3.85)
+RT = (2.0, 1.0)
+RG = (0.5, 0.93)
 RD = (4.0, 0.5)
-RCM = (1.0, 0.75)
-MIM = 8.2
+MIM = 6.95
 
-# dummy n-well (um), the size of its junction in the schematic
+# dummy n-well (um)
 DUMMY_WELL = (10.0, 6.0)
 
 # stage groups: gate, drain, pmos unit, nmos unit
 TIA = [("tiap", "tp", "tia_p", "tia_n"), ("tian", "tn", "tia_p", "tia_n")]
-GAIN = [("tp", "g1p", "gm_p", "gm_n"), ("tn", "g1n", "gm_p", "gm_n"),
-        ("cm1g", "g1p", "load_p", "load_n"), ("cm1g", "g1n", "load_p", "load_n")]
+GAIN = {
+    "gm": [("tp", "g1p"), ("tn", "g1n")],
+    "load": [("lg1", "g1p"), ("lgn1", "g1n")],
+    "cross": [("g1n", "g1p"), ("g1p", "g1n")],
+}
+
+# gain stage blocks, pairs per side from the centre out; the 17 transconductors per half
+# are split 9 and 8, and block a keeps a dummy on its centre so that three of its
+# transconductor pairs can be split across the halves at distances 1, 2 and 3
+GAIN_BLOCKS = {
+    "gain_a": {"centre": True, "order": ["gm"] * 3 + ["load", "gm", "load", "cross"] * 6, "split": 3},
+    "gain_b": {"centre": False, "order": ["gm"] * 2 + ["gm", "load", "cross", "load"] * 6, "split": 0},
+}
+
+GATES_A = ["tp", "lg1", "g1n", "g1p", "lgn1", "tn"]
+TIA_DRAINS = ["tp", None, None, "tn"]
+GAIN_DRAINS = ["g1p", None, None, "g1n"]
 
 # stack from bottom to top
-STACK = [
+STACK = []
+for number in range(RAIL_CAP_ROWS):
+    if number % 2 == 0:
+        STACK += [("rail", "vss", "ptap1"), ("tracks", []), ("row", "rail_cap", "n", -1), ("tracks", ["vddt"])]
+    else:
+        STACK += [("row", "rail_cap", "n", 1), ("tracks", [])]
+STACK += [
     ("rail", "vss", "ptap1"),
-    ("tracks", ["tp", None, None, "tn"], "twist"),
+    ("tracks", TIA_DRAINS, "twist"),
     ("row", "tia", "n", -1),
     ("tracks", ["tiap", None, "tian"]),
     ("row", "tia", "p", 1),
-    ("tracks", ["tp", None, None, "tn"], "twist"),
-    ("rail", "vdd", "ntap1"),
-    ("tracks", ["g1p", None, None, "g1n"], "twist"),
-    ("row", "gain", "p", -1),
-    ("tracks", ["tp", "cm1g", "tn"]),
-    ("row", "gain", "n", 1),
-    ("tracks", ["g1p", None, None, "g1n"], "twist"),
+    ("tracks", TIA_DRAINS, "twist"),
+    ("rail", "vddt", None),
+    ("tracks", []),
+    ("rail", "vnw", "ntap1"),
+    ("tracks", []),
+    ("rail", "vdd", None),
+    ("tracks", GAIN_DRAINS, "twist"),
+    ("row", "gain_a", "p", -1),
+    ("tracks", GATES_A),
+    ("row", "gain_a", "n", 1),
+    ("tracks", GAIN_DRAINS, "twist"),
     ("rail", "vss", "ptap1"),
+    ("tracks", GAIN_DRAINS, "twist"),
+    ("row", "gain_b", "n", -1),
+    ("tracks", GATES_A[::-1]),
+    ("row", "gain_b", "p", 1),
+    ("tracks", GAIN_DRAINS, "twist"),
+    ("rail", "vdd", None),
+    ("tracks", []),
+    ("rail", "vnw", "ntap1"),
 ]
 
 # vertical metal3 spines, outward from the array edge
-SPINES = {"vss": (1.0, 1.0), "tp": (2.5, None), "tn": (None, 2.5), "g1p": (4.0, None), "g1n": (None, 4.0)}
+SPINES = {
+    "vss": (1.0, 1.0),
+    "tp": (2.5, None), "tn": (None, 2.5),
+    "g1p": (4.0, None), "g1n": (None, 4.0),
+    "lg1": (5.5, None), "lgn1": (None, 5.5),
+}
+
+# metal4 straps joining rails of one net, as fractions of the half width
+STRAPS = {"vddt": (0.15, 0.45, 0.75), "vdd": (0.25, 0.65), "vnw": (0.35, 0.85)}
 
 GAP = 0.9
 PITCH = 0.7
@@ -55,7 +101,7 @@ STRAP = 0.7
 MARGIN = 0.45
 TAP_PITCH = 3.0
 
-M1, M2, M3, M5, TM1, POLY, NWELL = (8, 0), (10, 0), (30, 0), (67, 0), (126, 0), (5, 0), (31, 0)
+M1, M2, M3, M4, M5, TM1, POLY, NWELL = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (5, 0), (31, 0)
 PIN_TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 
 layout = pya.Layout()
@@ -81,15 +127,16 @@ def variant(name, **params):
 
 
 def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
 
 
 def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    top.shapes(layout.layer(*layer)).insert(
+        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
 
 def label(net, layer, x, y):
-    top.shapes(layout.layer(*PIN_TEXT[layer])).insert(pya.DText(net, x, y))
+    top.shapes(layout.layer(*PIN_TEXT[layer])).insert(pya.DText(net, snap(x), snap(y)))
 
 
 def via(bottom, top_layer, x, y, columns=1, rows=1):
@@ -117,18 +164,44 @@ def centroid(groups, count):
     return half + half[::-1]
 
 
-def columns(groups, count):
-    order = centroid(groups, count)
-    edge = [(None, None, order[0][2], order[0][3])]
-    right = [(None, None, order[-1][2], order[-1][3])]
-    return edge + order + right
+def edged(order, p_unit, n_unit):
+    dummy = (None, None, p_unit, n_unit)
+    return [dummy] + order + [dummy]
+
+
+def gain_block(spec):
+    """Mirror a one-sided list of group pairs; every pair goes to one half (ABBA over the
+    group's pairs) except the first `split` pairs, which are shared so that half a keeps
+    +1, +2 and -3 and half b the others."""
+    right, left = [], []
+    seen = {}
+    for group in spec["order"]:
+        k = seen.get(group, 0)
+        seen[group] = k + 1
+        if group == "gm" and k < spec["split"]:
+            outer = 1 if k < spec["split"] - 1 else 0
+            right.append(GAIN[group][1 - outer])
+            left.append(GAIN[group][outer])
+        else:
+            k -= spec["split"] if group == "gm" else 0
+            half = GAIN[group][(0, 1, 1, 0)[k % 4]]
+            right.append(half)
+            left.append(half)
+    right = [(gate, drain, "gain_p", "gain_n") for gate, drain in right]
+    left = [(gate, drain, "gain_p", "gain_n") for gate, drain in left]
+    middle = [(None, None, "gain_p", "gain_n")] if spec["centre"] else []
+    return edged(left[::-1] + middle + right, "gain_p", "gain_n")
 
 
 def column_pitch(cols):
     return max(unit(name)[1].width() for col in cols for name in col[2:]) + GAP
 
 
-stages = {"tia": columns(TIA, COUNT), "gain": columns(GAIN, COUNT)}
+stages = {
+    "tia": edged(centroid(TIA, TIA_COUNT), "tia_p", "tia_n"),
+    "rail_cap": [("vddt", "vss", "rail_cap", "rail_cap")] * RAIL_CAPS_PER_ROW,
+}
+stages.update({name: gain_block(spec) for name, spec in GAIN_BLOCKS.items()})
 half_width = max(len(cols) * column_pitch(cols) for cols in stages.values()) / 2
 xl, xr = -half_width, half_width
 
@@ -210,7 +283,8 @@ def draw_row(position):
         gate, drain = col[0], col[1]
         cell, active, stripes, gates = unit(col[index])
         center = (number + 0.5 - len(cols) / 2) * pitch
-        dx = center - active.center().x
+        dx = snap(center - active.center().x)
+        center = dx + active.center().x
         if side > 0:
             dy = bottom + STRAP - active.bottom
         else:
@@ -282,10 +356,12 @@ for position, entry in enumerate(STACK):
             via("Metal2", "Metal3", JOGS[2], other)
 
 # rails and taps
+rail_levels = {}
 for position, entry in enumerate(STACK):
     if entry[0] != "rail":
         continue
     y, net, tap = rail_y(position), entry[1], entry[2]
+    rail_levels.setdefault(net, []).append(y)
     reach = 1.35 if net == "vss" else 0.3
     box(M1, xl - reach, y - RAIL / 2, xr + reach, y + RAIL / 2)
     count = int((xr - xl) // TAP_PITCH)
@@ -295,26 +371,116 @@ for position, entry in enumerate(STACK):
         for side in (-1, 1):
             via("Metal1", "Metal3", spine_x("vss", side), y, 2, 2)
 
-# pmos wells
-wells = [spans[p] for p, entry in enumerate(STACK) if entry[0] == "row" and entry[2] == "p"]
-box(NWELL, xl - 0.6, min(b for b, _ in wells), xr + 0.6, max(t for _, t in wells))
+# pmos wells, one for each run of pmos rows with the rails between them
+rows_p = [p for p, entry in enumerate(STACK) if entry[0] == "row" and entry[2] == "p"]
+runs = [[rows_p[0]]]
+for p in rows_p[1:]:
+    if any(STACK[q][0] == "row" for q in range(runs[-1][-1] + 1, p)):
+        runs.append([p])
+    else:
+        runs[-1].append(p)
+for run in runs:
+    last = run[-1] + 2 * STACK[run[-1]][3]
+    if last + 2 < len(STACK) and STACK[last + 2][:2] == ("rail", "vnw"):
+        last += 2
+    bottom = min(spans[run[0]][0], spans[last][0])
+    ceiling = max(spans[run[-1]][1], spans[last][1])
+    if STACK[last][:2] == ("rail", "vnw"):
+        bottom, ceiling = min(bottom, spans[last][0] - 0.3), max(ceiling, spans[last][1] + 0.3)
+    box(NWELL, xl - 0.6, bottom, xr + 0.6, ceiling)
+
+# rail straps
+for net, fractions in STRAPS.items():
+    levels = rail_levels[net]
+    if net == "vddt":
+        levels = levels + tracks["vddt"]
+    for fraction in fractions:
+        for side in (-1, 1):
+            x = side * fraction * half_width
+            box(M4, x - 0.3, min(levels) - 0.3, x + 0.3, max(levels) + 0.3)
+            for y in levels:
+                bottom = "Metal1" if y in rail_levels[net] else "Metal2"
+                via(bottom, "Metal4", x, y, 2, 2)
+
+# shunt banks above the stack, gates on vdd, drains on the half's output, sources on the load-gate node
+cell, active, stripes, gates = unit("shunt")
+shunt_pitch = active.width() + GAP
+bank_width = SHUNT_COUNT * shunt_pitch
+a_bottom = stack_top + 2.0
+gate_y = a_bottom - 0.33
+drain_y = a_bottom + active.height() + 0.5
+source_y = drain_y + 0.8
+vdd_top = rail_levels["vdd"][-1]
+for side, drain, source in ((-1, "g1p", "lf1"), (1, "g1n", "lgn1")):
+    outer = xl if side < 0 else xr
+    inner = outer - side * bank_width
+    for k in range(SHUNT_COUNT):
+        center = outer - side * (k + 0.5) * shunt_pitch
+        dx, dy = snap(center - active.center().x), a_bottom - active.bottom
+        center = dx + active.center().x
+        place(cell, dx, dy)
+        box(POLY, gates[0].left + dx, a_bottom - 0.15, gates[-1].right + dx, a_bottom - 0.5)
+        via("GatPoly", "Metal1", center, gate_y)
+        for index, stripe in enumerate(stripes):
+            x1, x2 = stripe.left + dx, stripe.right + dx
+            if index % 2:
+                box(M1, x1, a_bottom + active.height(), x2, drain_y + 0.105)
+                via("Metal1", "Metal2", (x1 + x2) / 2, drain_y)
+            else:
+                box(M1, x1, a_bottom + active.height(), x2, source_y)
+    first = outer - side * 0.5 * shunt_pitch
+    last = outer - side * (SHUNT_COUNT - 0.5) * shunt_pitch
+    box(M1, first, gate_y - 0.15, last, gate_y + 0.15)
+
+    # vdd from the top vdd rail
+    via("Metal1", "Metal2", first, gate_y)
+    via("Metal1", "Metal2", first, vdd_top)
+    box(M2, first - 0.15, vdd_top, first + 0.15, gate_y)
+
+    # gate resistor on the inner side, bottom pin on the source bar, top pin back to the drain bar
+    resistor_x = inner - side * 1.2
+    width, length = RG
+    resistor_cell = variant("rppd", w=um(width), l=um(length), b=0)
+    pins = shapes(resistor_cell, M1)
+    rdx, rdy = snap(resistor_x - width / 2), snap(source_y - pins[0].center().y)
+    place(resistor_cell, rdx, rdy)
+    pin_top = pins[-1].center().y + rdy
+    via("Metal1", "Metal2", resistor_x, pin_top)
+    box(M2, resistor_x - 0.15, drain_y, resistor_x + 0.15, pin_top)
+    spine = spine_x(drain, side)
+    box(M2, spine, drain_y - 0.15, resistor_x, drain_y + 0.15)
+    box(M1, outer - side * 0.2, source_y - 0.15, resistor_x, source_y + 0.15)
+
+    # the shunts sit too far from the stack's ptaps, so each bank gets its own row
+    tie_y = source_y + 1.2
+    box(M1, outer + side * 1.35, tie_y - RAIL / 2, inner, tie_y + RAIL / 2)
+    ties = int(bank_width // TAP_PITCH)
+    for k in range(ties):
+        place(variant("ptap1", w="1u", l="1u"), outer - side * (k + 0.5) * bank_width / ties - 0.5, tie_y - 0.5)
+    via("Metal1", "Metal3", spine_x("vss", side), tie_y, 2, 2)
+rail_levels["vss"].append(tie_y)
+
+# lgn1 leaves its bank on metal1 out to its spine
+box(M1, xr, source_y - 0.15, spine_x("lgn1", 1) + 0.3, source_y + 0.15)
+via("Metal1", "Metal3", spine_x("lgn1", 1), source_y, 2, 2)
+label("lf1", M1, xl + 0.3, source_y)
 
 # spines, with the resistor ends level on both sides
 feedback_y = min(tracks["tp"] + tracks["tn"])
-# the cm1 line above the resistors must clear the via stacks of the top vss rail
-common_y = stack_top + 0.8
-reach = {"tp": feedback_y, "tn": feedback_y, "g1p": common_y, "g1n": common_y}
-rails_vss = [rail_y(p) for p, entry in enumerate(STACK) if entry[:2] == ("rail", "vss")]
+reach = {"tp": feedback_y, "tn": feedback_y, "g1p": drain_y, "g1n": drain_y, "lgn1": source_y}
 for net in SPINES:
     for side in (-1, 1):
         x = spine_x(net, side)
         if x is None:
             continue
-        levels = tracks.get(net, []) + (rails_vss if net == "vss" else [reach[net]])
+        levels = tracks.get(net, []) + (rail_levels["vss"] if net == "vss" else [reach.get(net, tracks[net][0])])
         box(M3, x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
         for y in tracks.get(net, []):
             if abs(y - reach.get(net, 1e9)) > 0.01:
                 via("Metal2", "Metal3", x, y)
+for net in ("g1p", "g1n"):
+    x = spine_x(net, spine_side(net))
+    via("Metal2", "Metal3", x, drain_y, 2, 2)
 
 
 def resistor(size, x, pin_y, side):
@@ -323,11 +489,24 @@ def resistor(size, x, pin_y, side):
     cell = variant("rppd", w=um(width), l=um(length), b=0)
     pins = shapes(cell, M1)
     first = pins[0] if side > 0 else pins[-1]
-    dx, dy = x - width / 2, pin_y - first.center().y
+    dx, dy = snap(x - width / 2), snap(pin_y - first.center().y)
     place(cell, dx, dy)
     other = pins[-1] if side > 0 else pins[0]
     return other.center().y + dy, (other.left + dx, other.bottom + dy, other.right + dx, other.top + dy)
 
+
+# tia rail resistors beside the stack, from the vddt rail up to the vdd rail
+vddt_y = rail_levels["vddt"][0]
+vdd_y = rail_levels["vdd"][0]
+for side in (-1, 1):
+    start = (xl if side < 0 else xr) + side * 7.5
+    for k in range(RAIL_RESISTORS_PER_SIDE):
+        x = start + side * k * (RT[0] + 1.0)
+        pin_y, pin = resistor(RT, x, vddt_y, 1)
+        box(M1, pin[0], pin[1], pin[2], vdd_y)
+    end = start + side * ((RAIL_RESISTORS_PER_SIDE - 1) * (RT[0] + 1.0) + RT[0] / 2)
+    for y in (vddt_y, vdd_y):
+        box(M1, (xl if side < 0 else xr) + side * 0.3, y - RAIL / 2, end, y + RAIL / 2)
 
 # feedback resistors and the pdin, dmin pins
 pdin_y, pdin_pin = resistor(RF, spine_x("tp", -1), feedback_y, -1)
@@ -336,15 +515,6 @@ dmin_y, dmin_pin = resistor(RF, spine_x("tn", 1), feedback_y, -1)
 via("Metal1", "Metal3", spine_x("tn", 1), feedback_y, 2, 2)
 label("pdin", M1, spine_x("tp", -1), pdin_y)
 
-# gain stage resistors and cm1
-for net, side in (("g1p", -1), ("g1n", 1)):
-    x = spine_x(net, side)
-    cm_y, _ = resistor(RCM, x, common_y, 1)
-    via("Metal1", "Metal3", x, common_y, 2, 2)
-    via("Metal1", "Metal2", x, cm_y)
-box(M2, spine_x("g1p", -1) - 0.3, cm_y - 0.15, spine_x("g1n", 1) + 0.3, cm_y + 0.15)
-label("cm1", M2, 0, cm_y)
-
 # dummy branch
 # rd keeps clear of rfn, because their pSD and EXTBlock need 0.31 um between them
 rd_top = dmin_y - 1.3
@@ -352,19 +522,19 @@ box(M1, dmin_pin[0], dmin_pin[1], dmin_pin[2], rd_top)
 dmx_y, dmx_pin = resistor(RD, spine_x("tn", 1), rd_top, -1)
 label("dmin", M1, spine_x("tn", 1), (dmin_y + rd_top) / 2)
 
-# two rows of capacitor units face the dmx rail inside a well of exactly DUMMY_WELL
+# two rows of capacitor units face the dmx rail inside their own well, outside the rail capacitors
 cell, active, stripes, gates = unit("cap_p")
 per_row = CAP_COUNT // 2
 enclosure = 0.31
 well_width, well_height = DUMMY_WELL
 cap_gap = snap((well_width - 2 * enclosure - per_row * active.width()) / (per_row - 1) - 0.0025)
 middle = well_height - 2 * enclosure - 2 * active.height()
-well_right = dmx_pin[0] - 0.6
-well_left = well_right - well_width
+well_left = snap(dmx_pin[2] + 0.6)
+well_right = well_left + well_width
 dmx_rail = dmx_y - 1.2
 well_bottom = dmx_rail - well_height / 2
 box(NWELL, well_left, well_bottom, well_right, well_bottom + well_height)
-box(M1, well_left + enclosure, dmx_rail - middle / 2, dmx_pin[2], dmx_rail + middle / 2)
+box(M1, dmx_pin[0], dmx_rail - middle / 2, well_right - enclosure, dmx_rail + middle / 2)
 box(M1, dmx_pin[0], dmx_pin[1], dmx_pin[2], dmx_rail)
 taps = int((well_width - 2 * enclosure) // TAP_PITCH)
 for k in range(taps):
@@ -390,26 +560,25 @@ for side in (1, -1):
 
 # mim: top plate to dmx, bottom plate to both vpd tracks
 mim = variant("cmim", w=um(MIM), l=um(MIM))
-mim_right = well_left - 2.5
-mim_left = mim_right - MIM
+mim_left = well_right + 2.5
 place(mim, mim_left, dmx_rail - MIM / 2)
-box(M1, mim_right + 0.8, dmx_rail - RAIL / 2, well_left + enclosure, dmx_rail + RAIL / 2)
-via("Metal1", "TopMetal1", mim_right + 1.6, dmx_rail, 2, 2)
-box(TM1, mim_right - 2.0, dmx_rail - 0.82, mim_right + 1.6, dmx_rail + 0.82)
+box(M1, well_right - enclosure, dmx_rail - RAIL / 2, mim_left - 0.8, dmx_rail + RAIL / 2)
+via("Metal1", "TopMetal1", mim_left - 1.6, dmx_rail, 2, 2)
+box(TM1, mim_left - 1.6, dmx_rail - 0.82, mim_left + 2.0, dmx_rail + 0.82)
 for track in vpd_tracks:
-    via("Metal2", "Metal5", mim_right + 0.35, track, 2, 2)
-    box(M2, mim_right, track - 0.15, well_right, track + 0.15)
-label("vpd", M2, mim_right + 0.35, vpd_tracks[0])
+    via("Metal2", "Metal5", mim_left - 0.35, track, 2, 2)
+    box(M2, well_left, track - 0.15, mim_left, track + 0.15)
+label("vpd", M2, mim_left - 0.35, vpd_tracks[0])
 
 # port labels
 rails = {entry[1]: position for position, entry in enumerate(STACK) if entry[0] == "rail"}
 for net, position in rails.items():
-    label(net, M1, 0, rail_y(position))
+    if net != "vddt":
+        label(net, M1, 0, rail_y(position))
 gate_channel = next(p for p, entry in enumerate(STACK) if entry[0] == "tracks" and "tiap" in entry[1])
 label("tiap", M2, xl, track_y(gate_channel, "tiap"))
 label("tian", M2, xr, track_y(gate_channel, "tian"))
-label("cm1g", M2, xl, max(tracks["cm1g"]))
-for net, side in (("tp", -1), ("tn", 1), ("g1p", -1), ("g1n", 1)):
+for net, side in (("tp", -1), ("tn", 1), ("g1p", -1), ("g1n", 1), ("lg1", -1)):
     label(net, M3, spine_x(net, side), sum(tracks[net]) / len(tracks[net]))
 
 os.makedirs("build/gds", exist_ok=True)
