@@ -461,7 +461,7 @@ for side, drain, source in ((-1, "g1p", "lf1"), (1, "g1n", "lgn1")):
 rail_levels["vss"].append(tie_y)
 
 # lgn1 leaves its bank on metal1 out to its spine
-box(M1, xr, source_y - 0.15, spine_x("lgn1", 1) + 0.3, source_y + 0.15)
+box(M1, xr - 0.2, source_y - 0.15, spine_x("lgn1", 1) + 0.3, source_y + 0.15)
 via("Metal1", "Metal3", spine_x("lgn1", 1), source_y, 2, 2)
 label("lf1", M1, xl + 0.3, source_y)
 
