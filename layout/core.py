@@ -44,7 +44,7 @@ GAIN_BLOCKS = {
     "gain_b": {"centre": False, "order": ["gm"] * 2 + ["gm", "load", "cross", "load"] * 6, "split": 0},
 }
 
-GATES_A = ["tp", "lg1", "g1n", "g1p", "lgn1", "tn"]
+GATES_A = ["tp", "lgn1", "g1n", None, "g1p", "lg1", "tn"]
 TIA_DRAINS = ["tp", None, None, "tn"]
 GAIN_DRAINS = ["g1p", None, None, "g1n"]
 
