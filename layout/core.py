@@ -9,7 +9,7 @@ UNITS = {
     "gain_n": ("nmos", 1.0, 0.18, 1),
     "shunt": ("nmos", 3.0, 0.13, 1),
     "rail_cap": ("nmos", 10.0, 10.0, 2),
-    "cap_p": ("pmos", 2.0, 1.0, 1),
+    "cap_n": ("nmos", 0.8, 1.2, 1),
 }
 TIA_COUNT = 12
 SHUNT_COUNT = 8
@@ -23,10 +23,7 @@ RF = (1.0, 3.85)
 RT = (2.0, 1.0)
 RG = (0.5, 0.93)
 RD = (4.0, 0.5)
-MIM = 6.95
-
-# dummy n-well (um)
-DUMMY_WELL = (10.0, 6.0)
+MIM = 8.0
 
 # stage groups: gate, drain, pmos unit, nmos unit
 TIA = [("tiap", "tp", "tia_p", "tia_n"), ("tian", "tn", "tia_p", "tia_n")]
@@ -522,35 +519,27 @@ box(M1, dmin_pin[0], dmin_pin[1], dmin_pin[2], rd_top)
 dmx_y, dmx_pin = resistor(RD, spine_x("tn", 1), rd_top, -1)
 label("dmin", M1, spine_x("tn", 1), (dmin_y + rd_top) / 2)
 
-# two rows of capacitor units face the dmx rail inside their own well, outside the rail capacitors
-cell, active, stripes, gates = unit("cap_p")
+# two rows of capacitor units face the dmx rail, gates out to the vpd tracks
+cell, active, stripes, gates = unit("cap_n")
 per_row = CAP_COUNT // 2
-enclosure = 0.31
-well_width, well_height = DUMMY_WELL
-cap_gap = snap((well_width - 2 * enclosure - per_row * active.width()) / (per_row - 1) - 0.0025)
-middle = well_height - 2 * enclosure - 2 * active.height()
-well_left = snap(dmx_pin[2] + 0.6)
-well_right = well_left + well_width
+cap_gap = 1.0
+cap_left = snap(dmx_pin[2] + 1.0)
+cap_right = cap_left + per_row * active.width() + (per_row - 1) * cap_gap
 dmx_rail = dmx_y - 1.2
-well_bottom = dmx_rail - well_height / 2
-box(NWELL, well_left, well_bottom, well_right, well_bottom + well_height)
-box(M1, dmx_pin[0], dmx_rail - middle / 2, well_right - enclosure, dmx_rail + middle / 2)
+box(M1, dmx_pin[0], dmx_rail - RAIL / 2, cap_right, dmx_rail + RAIL / 2)
 box(M1, dmx_pin[0], dmx_pin[1], dmx_pin[2], dmx_rail)
-taps = int((well_width - 2 * enclosure) // TAP_PITCH)
-for k in range(taps):
-    place(variant("ntap1", w="1u", l="0.6u"), snap(well_left + (k + 0.5) * well_width / taps - 0.5), dmx_rail - 0.3)
 
 vpd_tracks = []
 for side in (1, -1):
     for k in range(per_row):
-        x0 = well_left + enclosure + k * (active.width() + cap_gap)
-        y0 = well_bottom + enclosure if side > 0 else well_bottom + well_height - enclosure - active.height()
-        dx, dy = x0 - active.left, y0 - active.bottom
+        x0 = cap_left + k * (active.width() + cap_gap)
+        y0 = dmx_rail - RAIL / 2 - 0.3 - active.height() if side > 0 else dmx_rail + RAIL / 2 + 0.3
+        dx, dy = snap(x0 - active.left), snap(y0 - active.bottom)
         place(cell, dx, dy)
         inner, gate_edge = (active.top + dy, active.bottom + dy) if side > 0 else (active.bottom + dy, active.top + dy)
         for stripe in stripes:
             box(M1, stripe.left + dx, inner, stripe.right + dx, dmx_rail)
-        center = x0 + active.width() / 2
+        center = dx + active.center().x
         contact, track = gate_edge - side * 0.33, gate_edge - side * 1.0
         box(POLY, gates[0].left + dx, gate_edge - side * 0.15, gates[-1].right + dx, gate_edge - side * 0.5)
         via("GatPoly", "Metal1", center, contact)
@@ -558,16 +547,29 @@ for side in (1, -1):
         via("Metal1", "Metal2", center, track)
     vpd_tracks.append(track)
 
+# substrate ties for the capacitor units, joined to the vss spine
+ties = []
+for side in (1, -1):
+    tie_y = vpd_tracks[0 if side > 0 else 1] - side * 1.2
+    ties.append(tie_y)
+    box(M1, cap_left - 1.0, tie_y - 0.5, cap_right, tie_y + 0.5)
+    for k in range(per_row):
+        place(variant("ptap1", w="1u", l="1u"), cap_left + k * (active.width() + cap_gap) + active.width() / 2 - 0.5, tie_y - 0.5)
+    via("Metal1", "Metal3", cap_left - 0.6, tie_y, 2, 2)
+box(M3, cap_left - 0.9, ties[0], cap_left - 0.3, ties[1])
+box(M1, spine_x("vss", 1), ties[0] - 0.5, cap_left - 1.0, ties[0] + 0.5)
+via("Metal1", "Metal3", spine_x("vss", 1), ties[0], 2, 2)
+
 # mim: top plate to dmx, bottom plate to both vpd tracks
 mim = variant("cmim", w=um(MIM), l=um(MIM))
-mim_left = well_right + 2.5
+mim_left = snap(cap_right + 2.5)
 place(mim, mim_left, dmx_rail - MIM / 2)
-box(M1, well_right - enclosure, dmx_rail - RAIL / 2, mim_left - 0.8, dmx_rail + RAIL / 2)
+box(M1, cap_right, dmx_rail - RAIL / 2, mim_left - 0.8, dmx_rail + RAIL / 2)
 via("Metal1", "TopMetal1", mim_left - 1.6, dmx_rail, 2, 2)
 box(TM1, mim_left - 1.6, dmx_rail - 0.82, mim_left + 2.0, dmx_rail + 0.82)
 for track in vpd_tracks:
     via("Metal2", "Metal5", mim_left - 0.35, track, 2, 2)
-    box(M2, well_left, track - 0.15, mim_left, track + 0.15)
+    box(M2, cap_left, track - 0.15, mim_left, track + 0.15)
 label("vpd", M2, mim_left - 0.35, vpd_tracks[0])
 
 # port labels
