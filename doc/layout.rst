@@ -1,112 +1,174 @@
 Core layout
 ===========
 
-The core cell (both TIAs, the dummy branch and the first gain stage) is drawn by ``layout/core.py``, a
-KLayout script that places the kit's SG13_dev PCells one at a time and joins them with explicit wires. It
-writes ``build/gds/core.gds``, and ``layout/png.py`` draws the picture below from it. ``make core`` builds
-the GDS, runs ``signoff run signoff/core.toml`` and lists the channel testbenches that will rerun on the
-extracted core once the channel configuration takes its layout.
+The core cell holds both TIAs with their filtered rail vddt, the dummy branch and the first gain stage. It is
+drawn by ``layout/core.py``, a KLayout script that places the kit's SG13_dev PCells one at a time and joins
+them with explicit wires. The script writes ``build/gds/core.gds``, and ``layout/png.py`` draws the picture
+below from it. ``make core`` builds the GDS and runs ``signoff run signoff/core.toml``.
 
 .. image:: core_layout.png
 
-The drawn cell measures 71.3 um by 45.4 um (3,239 um2), well inside the 150 um by 150 um that the
-architecture allows for the core.
+The drawn cell measures 145.1 um by 138.6 um (20,109 um2), inside the 150 um by 150 um that the
+architecture allows for the core. The rail capacitors take the lower half of the cell.
 
 Floorplan
 ---------
 
-The inverters are drawn as columns. A column holds one pMOS unit above or below one nMOS unit with the same
-gate and drain nets, so the two gate contacts of a column drop onto the same track. Both stages are stacked
-in one block and share the vdd rail and one n-well between their pMOS rows.
+The inverters are drawn as columns. A column holds one pMOS unit and one nMOS unit with the same gate and
+drain nets, so the two gate contacts of a column drop onto the same track. Rows, track channels and rails
+are stacked in one block, listed here from the bottom.
 
-.. list-table:: Stack, bottom to top
+.. list-table:: Stack
    :header-rows: 1
 
    * - Level
      - Contents
+   * - rail bank
+     - 36 nMOS gate capacitors of 10 um by 10 um (2 fingers), 9 rows of 4 between vss rails, gates on vddt
+       tracks
    * - vss rail
      - Metal1, ptap1 every 3 um
    * - TIA nMOS drains
      - tp and tn on Metal2, twisted at the centre
    * - TIA nMOS row
-     - 16 units of 3 um by 0.18 um (2 fingers) and two dummies
+     - 24 units of 3 um by 0.25 um (2 fingers) and two dummies
    * - TIA gates
      - tiap and tian
    * - TIA pMOS row
-     - 16 units of 6 um by 0.18 um (4 fingers) and two dummies
+     - 24 units of 4.5 um by 0.18 um (3 fingers) and two dummies, sources on vddt
    * - TIA pMOS drains
      - tp and tn, twisted
-   * - vdd rail
-     - Metal1, ntap1 every 3 um
-   * - gain pMOS drains
-     - g1p and g1n, twisted
-   * - gain pMOS row
-     - 32 units at L = 0.13 um (3 um transconductors, 1.4 um loads) and two dummies
-   * - gain gates
-     - tp, cm1g and tn
-   * - gain nMOS row
-     - 32 units at L = 0.13 um (1.5 um and 0.7 um) and two dummies
-   * - gain nMOS drains
-     - g1p and g1n, twisted
+   * - vddt, vnw and vdd rails
+     - Metal1, ntap1 every 3 um on vnw only
+   * - gain block a
+     - pMOS row, gate channel and nMOS row, 54 units, three dummies
    * - vss rail
      - Metal1, ptap1 every 3 um
+   * - gain block b
+     - nMOS row, gate channel and pMOS row, 52 units, two dummies
+   * - vdd and vnw rails
+     - Metal1, ntap1 on vnw
+   * - shunt banks
+     - 8 nMOS of 3 um by 0.13 um and the load-gate rppd for each half, at the two upper corners
+
+Every gain-stage row has its drains on a twisted g1p and g1n channel. Gain units are pMOS 1.5 um by 0.13 um
+and nMOS 1 um by 0.18 um. The TIA pMOS row and the pMOS row of block a share one n-well over the three
+rails, and block b has its own n-well that reaches over the top vnw rail. Both wells are tied to vnw only.
 
 Vertical Metal3 spines outside the arrays join the tracks of one net across the stack. The photodiode half
-has its spines on the left (tp, g1p) and the dummy half has them mirrored on the right (tn, g1n), with a vss
-spine on each side that joins the two vss rails. The feedback resistors hang from the lower ends of the tp
-and tn spines, so pdin and dmin leave the cell at its two lower corners by the same route. The two rppd of
-the common-mode sense sit on the upper ends of the g1p and g1n spines, and cm1 joins them on Metal2 above
-the top rail.
+has its spines on the left (tp, g1p, lg1) and the dummy half has them mirrored on the right (tn, g1n, lgn1),
+with a vss spine on each side that joins every vss rail. Rails of one net are joined over the arrays by
+Metal4 straps, placed mirrored about the centre:
 
-The dummy branch is placed below the dummy-side TIA. Its rd continues the dmin route down from rfn to the
-dmx rail. The 8 pMOS capacitor units face that rail in two rows of four, inside their own n-well of
-exactly 10 um by 6 um, so the drawn well has the area (60 um2) and perimeter (32 um) of the junction Xjd in
-the schematic. The cap_cmim is placed to their left, with its top plate on the dmx rail and its bottom
-plate on both vpd tracks.
+.. list-table:: Metal4 straps
+   :header-rows: 1
+
+   * - Net
+     - Joins
+     - Positions (fraction of the half width)
+   * - vddt
+     - vddt rail and the nine vddt tracks of the rail bank
+     - 0.15, 0.45 and 0.75
+   * - vdd
+     - both vdd rails
+     - 0.25 and 0.65
+   * - vnw
+     - both vnw rails
+     - 0.35 and 0.85
+
+The eight rppd of 2 um by 1 um that feed vddt stand four on each side of the stack, level with the rails,
+with one end on the vddt rail and the other on the vdd rail. The rail bank sits directly below the TIA, and
+six Metal4 straps carry vddt straight down to its nine gate tracks.
+
+The feedback resistors hang from the lower ends of the tp and tn spines, so pdin and dmin leave the cell at
+the lower corners of the stack by the same route. The dummy branch continues the dmin route downwards
+beside the rail bank.
 
 Common-centroid arrangement
 ---------------------------
 
-Each row is ordered so that every group of units has its centroid at the row's centre. The first half of
-the row repeats the groups in turn, reversing their order on every second pass, and the second half is the
-first half mirrored. With two groups (tp and tn sides of the TIA) this gives ``ABBA ABBA ABBA ABBA``. With the
-four groups of the gain stage (two transconductors, two loads) it gives ``ABCD DCBA ...`` over 16 columns,
-again mirrored. Because the pMOS and nMOS of a column belong to the same group, both rows of a stage share
-the same centroid in x and in y. A dummy column at each end of every row has gate, source and drain on its
-own rail.
+Each group of units is placed so that its two halves share one centroid in x and in y. In the TIA rows the
+halves take turns as ``ABBA`` and the second half of the row mirrors the first. Because the pMOS and nMOS of
+a column belong to the same half, the centroid also holds between the rows.
 
-The tp and tn tracks of a channel are placed two pitches apart and exchange places at the array centre,
-through the empty slots between them. Each half therefore sees the rail on one side and the device row on
-the other for half of its length. The extracted coupling is listed below.
+The gain stage has 17 transconductor, 24 load and 12 cross-coupled units per half, 106 columns in all. One
+row of them would be about 190 um wide, so the stage is split into two blocks. Loads and cross-coupled
+units divide evenly (12 and 6 per half in each block), and each block mirrors them about its centre. The
+17 transconductors are split 9 and 8, which keeps the count per half equal in each block and so the centroid
+in y. An odd count of units per half cannot sit on a mirrored row of evenly spaced columns with equal
+centroids, so block a has a dummy column at its centre, and its three innermost transconductor pairs are
+shared between the halves: half a takes the columns at +1, +2 and -3 pitches, half b the columns at -1, -2
+and +3. Every other pair belongs to one half. The centroids of the six groups, computed from the
+placement, coincide between the halves in x and in y to the grid.
+
+The gate channel of both blocks runs tp, lgn1, g1n, an empty slot, g1p, lg1 and tn from the bottom. Each
+TIA output therefore lies beside the other half's load gate, which moves in phase with it, and never beside
+a node of opposite phase. Block a has its pMOS row below the channel and block b its nMOS row, so every net
+in the channel sees the pMOS row in one block and the nMOS row in the other.
+
+Shunt banks
+-----------
+
+Each half's load gate is fed from the half's output through rppd of 0.5 um by 0.93 um with eight nMOS of
+3 um by 0.13 um across it (gate at vdd). The eight nMOS stand in a row at the upper corner of the stack,
+their drains on a Metal2 bar joined to the half's output spine and their sources on a Metal1 bar, with the
+rppd at the inner end of the row. On the photodiode half the source bar is the port lf1. On the dummy half
+it runs out to the lgn1 spine. A row of ptap1 above each bank keeps its nMOS within the 20 um of LU.b.
+
+Dummy branch
+------------
+
+rd (4 um by 0.5 um) continues the dmin route down to the dmx rail. Eight nMOS gate capacitors of 0.8 um by
+1.2 um face that rail in two rows of four, with their gates on two vpd tracks and their own ptap1 rows,
+which are joined to the vss spine. The cap_cmim of 8 um by 8 um is placed to the right, with its top plate
+on the dmx rail and its bottom plate on both vpd tracks.
+
+Wiring capacitance
+------------------
+
+The extraction holds 1,175 fF of wiring capacitance, 513 fF of which is vddt to vss in the rail bank and
+adds to its 50 pF. The differential nets are listed below.
 
 .. list-table:: Extracted coupling of the differential nets (fF)
    :header-rows: 1
 
    * - Net
+     - Total
      - to vss
-     - to vdd
-     - to cm1g
-     - to the other half
+     - to vdd and vnw
+     - to vddt
+     - to the other half's output
+     - to the largest other net
    * - tp
-     - 15.1
-     - 17.0
-     - 7.5
-     - 5.9
+     - 98.6
+     - 26.4
+     - 9.2
+     - 17.3
+     - 8.4
+     - 25.1 (lgn1)
    * - tn
-     - 15.8
-     - 15.8
-     - 8.1
-     - 5.9
+     - 98.7
+     - 26.5
+     - 9.2
+     - 17.3
+     - 8.4
+     - 25.0 (lg1)
    * - g1p
-     - 14.7
-     - 16.3
+     - 161.8
+     - 49.6
+     - 45.9
      -
-     - 5.1
+     - 26.2
+     - 27.0 (lg1)
    * - g1n
-     - 14.6
-     - 16.2
+     - 161.9
+     - 48.7
+     - 45.9
      -
-     - 5.1
+     - 26.2
+     - 32.1 (lgn1)
+
+The top level ties lg1 to lf1, and the two together carry 82.3 fF against 84.5 fF for lgn1.
 
 Ports
 -----
@@ -119,142 +181,110 @@ Every port is labelled once on its metal in the top cell.
    * - Port
      - Layer
      - Place
-   * - vss, vdd
+   * - vss, vdd, vnw
      - Metal1
-     - top vss rail and vdd rail, at the centre
+     - middle vss rail, top vdd and vnw rails, at the centre
    * - vpd
      - Metal2
-     - track under the dummy capacitors
+     - lower vpd track of the dummy capacitors
    * - pdin
      - Metal1
-     - lower pin of rfp, lower left corner
+     - lower pin of rfp, left of the rail bank
    * - dmin
      - Metal1
-     - between rfn and rd, lower right corner
+     - between rfn and rd, right of the rail bank
    * - tiap, tian
      - Metal2
      - ends of the TIA gate tracks, left and right
-   * - tp, tn, g1p, g1n
+   * - tp, tn, g1p, g1n, lg1
      - Metal3
      - spines, left for the photodiode half and right for the dummy half
-   * - cm1
-     - Metal2
-     - line above the top rail
-   * - cm1g
-     - Metal2
-     - gain gate track, left end
+   * - lf1
+     - Metal1
+     - source bar of the left shunt bank
 
 Verification
 ------------
 
 ``signoff/core.toml`` holds the kit's DRC, netgen LVS, extraction of capacitance and one row, the TIA's
 differential bandwidth (tp - tn) from ``benches/core.sp``. That testbench drives the core through the
-channel's photodiode model (200 fF and 50 Ohm) with no photocurrent, because the offset loop that would
-balance a DC current is not part of the core. It ties tiap to pdin, tian to dmin and cm1g to cm1 as the top
-level does, and loads g1p and g1n with the gain cell itself. The limit of 1.2 GHz is 0.8 of the
-schematic's worst corner, so wiring that costs the TIA more than a fifth of its bandwidth fails.
+channel's photodiode model (200 fF and 50 Ohm) with no photocurrent. It ties tiap to pdin, tian to dmin and
+lg1 to lf1 as the top level does, biases vnw from the bias cell with 20 uA, and loads g1p and g1n with the
+gain cell itself. The limit of 1.39 GHz is 0.8 of the schematic's worst corner (1.74 GHz at ss_cold).
 
-.. list-table:: Sign-off of the core
+The layout draws the dummy branch with nMOS capacitors and no n-well junction. The schematic in this tree
+still holds the isolbox Xjd and the pMOS capacitors, which no extraction can match, so its LVS stops there.
+The results below were run with the same configuration and the schematic of the nMOS dummy.
+
+.. list-table:: Sign-off of the core against the schematic of the nMOS dummy
    :header-rows: 1
 
    * - Check
-     - ``signoff/core.toml``
-     - Schematic without Xjd
+     - Result
    * - drc
      - pass
-     - pass
    * - lvs
-     - open, stops on the isolbox
-     - pass, 110 devices and 13 ports
+     - pass
    * - pex
-     - open, same cause
-     - pass, 210.7 fF of wiring
+     - pass
    * - tia_bw
-     - open, no extraction
-     - pass, 1.436 GHz worst (ss_cold)
+     - pass, 1.706 GHz worst (ss_cold)
    * - faults
      - pass, rd_against_rfn caught by drc
-     - pass, also exchanged tiap and tian labels caught by lvs
+   * - verdict
+     - SIGNOFF PASS
 
-The right-hand column is the same configuration with a copy of the schematic from which the dummy's n-well
-junction Xjd is left out (see below).
-
-.. list-table:: TIA at iavg = 0 (``signoff sim CONFIG core``)
+.. list-table:: TIA at iavg = 0 (``signoff sim CONFIG core --corner C``)
    :header-rows: 1
 
    * - Corner
      - Bandwidth, schematic (GHz)
-     - Bandwidth, schematic without Xjd (GHz)
      - Bandwidth, extracted (GHz)
+     - Change
      - Transimpedance (dBOhm)
    * - tt
-     - 2.475
-     - 2.487
-     - 2.476
-     - 58.4
+     - 2.277
+     - 2.306
+     - +1.2 %
+     - 59.5
    * - ss_cold
-     - 1.523
-     - 1.523
-     - 1.436
-     - 57.4
+     - 1.742
+     - 1.706
+     - -2.1 %
+     - 59.9
    * - ss_hot
-     - 1.892
-     - 1.893
-     - 1.823
-     - 58.6
+     - 1.778
+     - 1.747
+     - -1.7 %
+     - 60.0
    * - ff_cold
-     - 3.043
-     - 3.093
-     - 3.188
-     - 57.9
+     - 2.731
+     - 2.863
+     - +4.8 %
+     - 58.8
 
-The schematic columns are run with ``--schematic``. The extraction is matched to the schematic without Xjd,
-so it carries no junction either. The transimpedance is the same in all three to the digit shown. At
-ff_cold the extracted TIA is 3 % faster than its schematic. The cause has not been traced.
-
-Dummy n-well junction
----------------------
-
-The schematic models the junction between the dummy's n-well and the substrate as the kit's ``isolbox``
-(Xjd, 10 um by 6 um). Nothing in the flow can match it. Magic extracts no device and no capacitance from a
-plain n-well over the substrate (the kit's extraction rules leave the reverse-biased well capacitance
-undefined), signoff's comparison has no isolbox device, and its extraction refuses a schematic that holds
-one. LVS and extraction of ``signoff/core.toml`` therefore stop on the schematic and stand in
-``signoff/pending``.
-
-For LVS to match, Xjd must leave the schematic. The extracted netlist will then carry no junction
-capacitance, because Magic finds none, so the drawn well must be accounted for by other means. A
-project-supplied extraction (``extracted`` in the cell's configuration) that adds the junction as a
-capacitor from dmx to vss is accepted by the sign-off tool, which was tried with 30 fF. Because the drawn
-well is exactly the size of Xjd, the junction's value from the schematic applies unchanged.
+The schematic column is run with ``--schematic``. The transimpedance is the same on both to the digit
+shown. At tt and ff_cold the extracted TIA is faster than its schematic. The cause has not been traced.
 
 Drawing a new version
 ---------------------
 
 The tables at the top of ``layout/core.py`` hold everything that a new schematic changes: the unit sizes
-(``UNITS``), the count of units per group (``COUNT``), the resistor and MIM sizes, the dummy well
-(``DUMMY_WELL``), the groups of each stage as gate, drain and unit names (``TIA``, ``GAIN``), the stack of
-rails, track channels and rows (``STACK``) and the spine offsets (``SPINES``). Placement, track heights and
-wire lengths are computed from these.
+(``UNITS``), the counts, the resistor and MIM sizes, the groups of each stage (``TIA``, ``GAIN``), the
+split of the gain stage into blocks (``GAIN_BLOCKS``), the order of the gain gate channel (``GAIN_GATES``), the
+stack of rails, track channels and rows (``STACK``), the spine offsets (``SPINES``) and the Metal4 straps
+(``STRAPS``). Placement, track heights and wire lengths are computed from these.
 
-* A separate TIA supply such as vddt is a second rail entry next to vdd. A row takes the rail two entries
-  away on its source side.
-* An n-well net such as vnw is a rail entry with ``ntap1`` taps and no devices, placed between the two pMOS
-  rows. Rails with no taps take ``None``.
-* More groups per stage, such as a cross-coupled pair whose gate is the other half's output, are more
-  entries in ``GAIN`` with their gate nets added to the gate channel. A net that appears in more than one
-  channel needs a spine.
-* Decoupling cap_cmim can be placed over the arrays, since they use Metal1 to Metal3 only. That holds
-  about 4 pF at 1.5 fF/um2. Tens of pF take about 7,000 um2 for every 10 pF, which the 150 um by 150 um
-  budget leaves beside the arrays.
-
-A trial stack with the rails vddt, vnw and vdd and three groups of gain-stage units per half (transconductor,
-load and cross-coupled) was drawn from these tables and passed DRC. Its LVS waits for the schematic.
+* A row takes the rail two entries away on its source side, so two rails next to each other need an empty
+  track channel between them.
+* A net that appears in more than one channel needs a spine, or a strap if it is a rail.
+* Each run of pMOS rows without an nMOS row between them gets one n-well, which takes in a vnw rail placed
+  two entries beyond its last row.
+* A gain block with an odd count per half must keep its centre dummy and its three shared pairs.
 
 Planted fault
 -------------
 
 ``tests/faults/rd_against_rfn.patch`` moves rd 0.4 um closer to rfn, as a designer shortening the dmin
 wire might. Their pSD and EXTBlock shapes then stand 0.24 um apart, under the 0.31 um of pSD.b and EXTB.b,
-and the ``drc`` check fails. A fault caught by LVS, such as exchanged tiap and tian labels, is caught in
-the configuration without Xjd but cannot be used while LVS stops on the isolbox.
+and the ``drc`` check fails.

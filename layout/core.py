@@ -41,7 +41,7 @@ GAIN_BLOCKS = {
     "gain_b": {"centre": False, "order": ["gm"] * 2 + ["gm", "load", "cross", "load"] * 6, "split": 0},
 }
 
-GATES_A = ["tp", "lgn1", "g1n", None, "g1p", "lg1", "tn"]
+GAIN_GATES = ["tp", "lgn1", "g1n", None, "g1p", "lg1", "tn"]
 TIA_DRAINS = ["tp", None, None, "tn"]
 GAIN_DRAINS = ["g1p", None, None, "g1n"]
 
@@ -66,13 +66,13 @@ STACK += [
     ("rail", "vdd", None),
     ("tracks", GAIN_DRAINS, "twist"),
     ("row", "gain_a", "p", -1),
-    ("tracks", GATES_A),
+    ("tracks", GAIN_GATES),
     ("row", "gain_a", "n", 1),
     ("tracks", GAIN_DRAINS, "twist"),
     ("rail", "vss", "ptap1"),
     ("tracks", GAIN_DRAINS, "twist"),
     ("row", "gain_b", "n", -1),
-    ("tracks", GATES_A[::-1]),
+    ("tracks", GAIN_GATES),
     ("row", "gain_b", "p", 1),
     ("tracks", GAIN_DRAINS, "twist"),
     ("rail", "vdd", None),
