@@ -33,9 +33,10 @@ GAIN = {
     "cross": [("g1n", "g1p"), ("g1p", "g1n")],
 }
 
-# gain stage blocks, pairs per side from the centre out; the 17 transconductors per half
-# are split 9 and 8, and block a keeps a dummy on its centre so that three of its
-# transconductor pairs can be split across the halves at distances 1, 2 and 3
+# gain stage blocks, group pairs from the centre out
+# The 17 transconductors per half are split 9 and 8. An odd count per half can share the
+# centroid only through three pairs split across the halves at 1, 2 and 3 pitches, which
+# needs the dummy at the centre of block a.
 GAIN_BLOCKS = {
     "gain_a": {"centre": True, "order": ["gm"] * 3 + ["load", "gm", "load", "cross"] * 6, "split": 3},
     "gain_b": {"centre": False, "order": ["gm"] * 2 + ["gm", "load", "cross", "load"] * 6, "split": 0},
@@ -167,9 +168,7 @@ def edged(order, p_unit, n_unit):
 
 
 def gain_block(spec):
-    """Mirror a one-sided list of group pairs; every pair goes to one half (ABBA over the
-    group's pairs) except the first `split` pairs, which are shared so that half a keeps
-    +1, +2 and -3 and half b the others."""
+    """Pairs alternate ABBA between the halves, except the split ones: half a takes +1, +2 and -3."""
     right, left = [], []
     seen = {}
     for group in spec["order"]:
@@ -399,7 +398,7 @@ for net, fractions in STRAPS.items():
                 bottom = "Metal1" if y in rail_levels[net] else "Metal2"
                 via(bottom, "Metal4", x, y, 2, 2)
 
-# shunt banks above the stack, gates on vdd, drains on the half's output, sources on the load-gate node
+# shunt banks above the stack
 cell, active, stripes, gates = unit("shunt")
 shunt_pitch = active.width() + GAP
 bank_width = SHUNT_COUNT * shunt_pitch
@@ -434,7 +433,7 @@ for side, drain, source in ((-1, "g1p", "lf1"), (1, "g1n", "lgn1")):
     via("Metal1", "Metal2", first, vdd_top)
     box(M2, first - 0.15, vdd_top, first + 0.15, gate_y)
 
-    # gate resistor on the inner side, bottom pin on the source bar, top pin back to the drain bar
+    # gate resistor at the inner end
     resistor_x = inner - side * 1.2
     width, length = RG
     resistor_cell = variant("rppd", w=um(width), l=um(length), b=0)
@@ -448,16 +447,16 @@ for side, drain, source in ((-1, "g1p", "lf1"), (1, "g1n", "lgn1")):
     box(M2, spine, drain_y - 0.15, resistor_x, drain_y + 0.15)
     box(M1, outer - side * 0.2, source_y - 0.15, resistor_x, source_y + 0.15)
 
-    # the shunts sit too far from the stack's ptaps, so each bank gets its own row
+    # the stack's ptaps are beyond the 20 um of LU.b from here, so the bank has its own
     tie_y = source_y + 1.2
     box(M1, outer + side * 1.35, tie_y - RAIL / 2, inner, tie_y + RAIL / 2)
-    ties = int(bank_width // TAP_PITCH)
-    for k in range(ties):
-        place(variant("ptap1", w="1u", l="1u"), outer - side * (k + 0.5) * bank_width / ties - 0.5, tie_y - 0.5)
+    count = int(bank_width // TAP_PITCH)
+    for k in range(count):
+        place(variant("ptap1", w="1u", l="1u"), outer - side * (k + 0.5) * bank_width / count - 0.5, tie_y - 0.5)
     via("Metal1", "Metal3", spine_x("vss", side), tie_y, 2, 2)
 rail_levels["vss"].append(tie_y)
 
-# lgn1 leaves its bank on metal1 out to its spine
+# lgn1 out to its spine
 box(M1, xr - 0.2, source_y - 0.15, spine_x("lgn1", 1) + 0.3, source_y + 0.15)
 via("Metal1", "Metal3", spine_x("lgn1", 1), source_y, 2, 2)
 label("lf1", M1, xl + 0.3, source_y)
