@@ -212,9 +212,9 @@ channel's photodiode model (200 fF and 50 Ohm) with no photocurrent. It ties tia
 lg1 to lf1 as the top level does, biases vnw from the bias cell with 20 uA, and loads g1p and g1n with the
 gain cell itself. The limit of 1.39 GHz is 0.8 of the schematic's worst corner (1.74 GHz at ss_cold).
 
-The layout draws the dummy branch with nMOS capacitors and no n-well junction. The schematic in this tree
-still holds the isolbox Xjd and the pMOS capacitors, which no extraction can match, so its LVS stops there.
-The results below were run with the same configuration and the schematic of the nMOS dummy.
+The layout draws the dummy branch with nMOS capacitors and no n-well junction, and the results below were
+run against the schematic of that dummy. LVS stops on any earlier schematic that still holds the isolbox
+Xjd, because no extraction can match it.
 
 .. list-table:: Sign-off of the core against the schematic of the nMOS dummy
    :header-rows: 1
