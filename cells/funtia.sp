@@ -17,8 +17,6 @@ xbias vdd vss ibias pbias fbias sref vnw bias
 * estimated wire loads
 cpdin pdin vss 10f
 cdmin dmin vss 10f
-ctp tp vss 5f
-ctn tn vss 5f
 cg1p g1p vss 10f
 cg1n g1n vss 10f
 cg2p g2p vss 10f
