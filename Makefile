@@ -10,7 +10,7 @@ include cells/Makefile.xschem
 KLAYOUT ?= klayout
 KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/gds/core.gds
-EXTRACTED_BENCHES := ac
+EXTRACTED_BENCHES := ac noise psrr
 
 .PHONY: all deps typ corners test pytest signoff core model eye clean
 
@@ -19,12 +19,12 @@ all: netlists
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
-typ: deps netlists
+typ: deps netlists $(CORE_GDS)
 	@for bench in $(TYP_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-corners: deps netlists
+corners: deps netlists $(CORE_GDS)
 	@for bench in $(CORNER_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; \
 	done
@@ -45,12 +45,11 @@ $(CORE_GDS): layout/core.py
 doc/core_layout.png: $(CORE_GDS) layout/png.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/png.py
 
-# the channel configuration has no layout key for the core yet, so its
-# benches on the extracted core are only listed here
+# the channel configuration takes the core from its extraction
 core: deps netlists $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml
 	@for bench in $(EXTRACTED_BENCHES); do \
-	  echo "not run yet: $(SIGNOFF) sim $(CONFIG) $$bench, once core has layout = \"$(CORE_GDS)\" there"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; \
 	done
 
 model eye:

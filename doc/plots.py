@@ -23,7 +23,7 @@ def main(run_dir):
     axes.set_ylim(30, 65)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title("differential transimpedance at tt, schematic")
+    axes.set_title("differential transimpedance at tt, extracted core")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(title="average photocurrent")
     figure.tight_layout()
