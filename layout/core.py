@@ -92,6 +92,8 @@ SPINES = {
 # metal4 straps joining rails of one net, as fractions of the half width
 STRAPS = {"vddt": (0.15, 0.45, 0.75), "vdd": (0.25, 0.65), "vnw": (0.35, 0.85)}
 
+RAILS = {"vss", "vdd", "vnw", "vddt"}
+
 GAP = 0.9
 PITCH = 0.7
 RAIL = 1.2
@@ -139,6 +141,12 @@ def label(net, layer, x, y):
 
 def via(bottom, top_layer, x, y, columns=1, rows=1):
     place(variant("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows), x, y)
+
+
+def drop(x, y):
+    """Metal1 up to a Metal3 track, with the Metal2 landing widened to meet M2.d."""
+    via("Metal1", "Metal3", x, y)
+    box(M2, x - 0.3, y - 0.13, x + 0.3, y + 0.13)
 
 
 def shapes(cell, layer):
@@ -262,7 +270,10 @@ def stripe_to(x1, x2, edge, target, net, rail_net):
         box(M1, x1, edge, x2, target)
     else:
         box(M1, x1, edge, x2, target + 0.105 * (1 if target > edge else -1))
-        via("Metal1", "Metal2", (x1 + x2) / 2, target)
+        if net in RAILS:
+            via("Metal1", "Metal2", (x1 + x2) / 2, target)
+        else:
+            drop((x1 + x2) / 2, target)
 
 
 def draw_row(position):
@@ -310,7 +321,10 @@ def draw_row(position):
         else:
             target = track_y(gate_position, gate)
             box(M1, center - 0.08, contact, center + 0.08, target - side * 0.105)
-            via("Metal1", "Metal2", center, target)
+            if gate in RAILS:
+                via("Metal1", "Metal2", center, target)
+            else:
+                drop(center, target)
 
 
 # arrays
@@ -319,37 +333,61 @@ for position, entry in enumerate(STACK):
         draw_row(position)
 
 # tracks
+# Signal tracks run on Metal3 over the arrays, at minimum width, to keep them far from the Metal1 stripes
+# and rails below. Beyond the array edge they drop to Metal2, because the spines there are Metal3.
 JOGS = (-0.55, 0.55, 0.0)
+EDGE = 0.25
+
+
+def signal(net):
+    return net not in RAILS
+
+
+def run(net, y, x1, x2):
+    x1, x2 = min(x1, x2), max(x1, x2)
+    if not signal(net):
+        box(M2, x1, y - 0.15, x2, y + 0.15)
+        return
+    inner1, inner2 = max(x1, xl - EDGE), min(x2, xr + EDGE)
+    if inner1 < inner2:
+        box(M3, inner1, y - 0.1, inner2, y + 0.1)
+    for outer1, outer2, edge in ((x1, xl - EDGE, xl - EDGE), (xr + EDGE, x2, xr + EDGE)):
+        if outer1 < outer2:
+            box(M2, outer1, y - 0.15, outer2, y + 0.15)
+            via("Metal2", "Metal3", edge, y)
+
+
 for position, entry in enumerate(STACK):
     if entry[0] != "tracks":
         continue
     for index, net in enumerate(entry[1]):
         if not net:
             continue
-        left = (spine_x(net, -1) or xl) - 0.3
-        right = (spine_x(net, 1) or xr) + 0.3
+        reach = EDGE if signal(net) else 0.3
+        left = spine_x(net, -1) - 0.3 if spine_x(net, -1) else xl - reach
+        right = spine_x(net, 1) + 0.3 if spine_x(net, 1) else xr + reach
         y = track_y(position, net, index)
         if not twisted(position):
-            box(M2, left, y - 0.15, right, y + 0.15)
+            run(net, y, left, right)
             continue
 
-        # the outer net steps through the empty middle slot, the inner one jumps straight across
+        # the outer net steps through the empty middle slot, the inner one jumps straight across on Metal4
         other = track_y(position, net, len(entry[1]) - 1 - index)
         if index == 0:
             middle = track_y(position, net, 1)
-            box(M2, left, y - 0.15, JOGS[0], y + 0.15)
-            box(M2, JOGS[0], middle - 0.15, JOGS[1], middle + 0.15)
-            box(M2, JOGS[1], other - 0.15, right, other + 0.15)
+            run(net, y, left, JOGS[0])
+            run(net, middle, JOGS[0], JOGS[1])
+            run(net, other, JOGS[1], right)
             for x, y1, y2 in ((JOGS[0], y, middle), (JOGS[1], middle, other)):
-                box(M3, x - 0.15, min(y1, y2) - 0.15, x + 0.15, max(y1, y2) + 0.15)
-                via("Metal2", "Metal3", x, y1)
-                via("Metal2", "Metal3", x, y2)
+                box(M4, x - 0.15, min(y1, y2) - 0.15, x + 0.15, max(y1, y2) + 0.15)
+                via("Metal3", "Metal4", x, y1)
+                via("Metal3", "Metal4", x, y2)
         else:
-            box(M2, left, y - 0.15, JOGS[2], y + 0.15)
-            box(M2, JOGS[2], other - 0.15, right, other + 0.15)
-            box(M3, JOGS[2] - 0.15, min(y, other) - 0.15, JOGS[2] + 0.15, max(y, other) + 0.15)
-            via("Metal2", "Metal3", JOGS[2], y)
-            via("Metal2", "Metal3", JOGS[2], other)
+            run(net, y, left, JOGS[2])
+            run(net, other, JOGS[2], right)
+            box(M4, JOGS[2] - 0.15, min(y, other) - 0.15, JOGS[2] + 0.15, max(y, other) + 0.15)
+            via("Metal3", "Metal4", JOGS[2], y)
+            via("Metal3", "Metal4", JOGS[2], other)
 
 # rails and taps
 rail_levels = {}
@@ -577,8 +615,8 @@ for net, position in rails.items():
     if net != "vddt":
         label(net, M1, 0, rail_y(position))
 gate_channel = next(p for p, entry in enumerate(STACK) if entry[0] == "tracks" and "tiap" in entry[1])
-label("tiap", M2, xl, track_y(gate_channel, "tiap"))
-label("tian", M2, xr, track_y(gate_channel, "tian"))
+label("tiap", M3, xl, track_y(gate_channel, "tiap"))
+label("tian", M3, xr, track_y(gate_channel, "tian"))
 for net, side in (("tp", -1), ("tn", 1), ("g1p", -1), ("g1n", 1), ("lg1", -1)):
     label(net, M3, spine_x(net, side), sum(tracks[net]) / len(tracks[net]))
 
