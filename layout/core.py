@@ -42,9 +42,9 @@ GAIN_BLOCKS = {
     "gain_b": {"centre": False, "order": ["gm"] * 2 + ["gm", "load", "cross", "load"] * 6, "split": 0},
 }
 
-GAIN_GATES = ["tp", "lgn1", "g1n", None, "g1p", "lg1", "tn"]
-TIA_DRAINS = ["tp", None, None, "tn"]
-GAIN_DRAINS = ["g1p", None, None, "g1n"]
+GAIN_GATES = ["tp", None, "lgn1", None, "g1n", None, None, "g1p", None, "lg1", None, "tn"]
+TIA_DRAINS = ["tp", None, "tn"]
+GAIN_DRAINS = ["g1p", None, "g1n"]
 
 # stack from bottom to top
 STACK = []
