@@ -43,8 +43,8 @@ GAIN_BLOCKS = {
 }
 
 GAIN_GATES = ["tp", None, "lgn1", None, "g1n", None, None, "g1p", None, "lg1", None, "tn"]
-TIA_DRAINS = ["tp", None, "tn"]
-GAIN_DRAINS = ["g1p", None, "g1n"]
+TIA_DRAINS = ["tp", "tn"]
+GAIN_DRAINS = ["g1p", "g1n"]
 
 # stack from bottom to top
 STACK = []
@@ -209,6 +209,16 @@ stages.update({name: gain_block(spec) for name, spec in GAIN_BLOCKS.items()})
 half_width = max(len(cols) * column_pitch(cols) for cols in stages.values()) / 2
 xl, xr = -half_width, half_width
 
+def twisted_entry(entry):
+    return len(entry) > 2 and entry[2] == "twist"
+
+
+def row_height(entry):
+    cols = stages[entry[1]]
+    index = 2 if entry[2] == "p" else 3
+    return max(unit(col[index])[1].height() for col in cols)
+
+
 # stack heights
 spans = []
 y = 0.0
@@ -216,7 +226,7 @@ for entry in STACK:
     if entry[0] == "rail":
         height = RAIL
     elif entry[0] == "tracks":
-        height = 2 * MARGIN + max(len(entry[1]) - 1, 0) * PITCH
+        height = 2 * MARGIN + (0 if twisted_entry(entry) else max(len(entry[1]) - 1, 0) * PITCH)
     else:
         cols = stages[entry[1]]
         index = 2 if entry[2] == "p" else 3
@@ -228,7 +238,18 @@ stack_top = y
 
 def track_y(position, net, index=None):
     entry, (bottom, _) = STACK[position], spans[position]
-    return bottom + MARGIN + (entry[1].index(net) if index is None else index) * PITCH
+    index = entry[1].index(net) if index is None else index
+    if not twisted_entry(entry):
+        return bottom + MARGIN + index * PITCH
+
+    # drain tracks lie over their own row and its edge, 1.2 um apart
+    row = next(p for p in (position - 1, position + 1) if STACK[p][0] == "row")
+    side = STACK[row][3]
+    if side > 0:
+        edge = spans[row][0] + STRAP + row_height(STACK[row])
+    else:
+        edge = spans[row][1] - STRAP - row_height(STACK[row])
+    return edge + side * (0.6 - index * 1.2)
 
 
 def twisted(position):
@@ -335,7 +356,7 @@ for position, entry in enumerate(STACK):
 # tracks
 # Signal tracks run on Metal3 over the arrays, at minimum width, to keep them far from the Metal1 stripes
 # and rails below. Beyond the array edge they drop to Metal2, because the spines there are Metal3.
-JOGS = (-0.55, 0.55, 0.0)
+BRIDGE = 0.55
 EDGE = 0.25
 
 
@@ -371,23 +392,22 @@ for position, entry in enumerate(STACK):
             run(net, y, left, right)
             continue
 
-        # the outer net steps through the empty middle slot, the inner one jumps straight across on Metal4
-        other = track_y(position, net, len(entry[1]) - 1 - index)
+        # the first net steps across on Metal4 at the centre, the second bridges over it on Metal5
+        other = track_y(position, net, 1 - index)
         if index == 0:
-            middle = track_y(position, net, 1)
-            run(net, y, left, JOGS[0])
-            run(net, middle, JOGS[0], JOGS[1])
-            run(net, other, JOGS[1], right)
-            for x, y1, y2 in ((JOGS[0], y, middle), (JOGS[1], middle, other)):
-                box(M4, x - 0.15, min(y1, y2) - 0.15, x + 0.15, max(y1, y2) + 0.15)
-                via("Metal3", "Metal4", x, y1)
-                via("Metal3", "Metal4", x, y2)
+            run(net, y, left, 0.0)
+            run(net, other, 0.0, right)
+            box(M4, -0.15, min(y, other) - 0.15, 0.15, max(y, other) + 0.15)
+            via("Metal3", "Metal4", 0.0, y)
+            via("Metal3", "Metal4", 0.0, other)
         else:
-            run(net, y, left, JOGS[2])
-            run(net, other, JOGS[2], right)
-            box(M4, JOGS[2] - 0.15, min(y, other) - 0.15, JOGS[2] + 0.15, max(y, other) + 0.15)
-            via("Metal3", "Metal4", JOGS[2], y)
-            via("Metal3", "Metal4", JOGS[2], other)
+            run(net, y, left, -BRIDGE)
+            run(net, other, BRIDGE, right)
+            box(M5, -BRIDGE - 0.15, y - 0.15, BRIDGE + 0.15, y + 0.15)
+            box(M5, BRIDGE - 0.15, min(y, other) - 0.15, BRIDGE + 0.15, max(y, other) + 0.15)
+            for x, level in ((-BRIDGE, y), (BRIDGE, other)):
+                via("Metal3", "Metal5", x, level)
+                box(M4, x - 0.13, level - 0.3, x + 0.13, level + 0.3)
 
 # rails and taps
 rail_levels = {}
