@@ -242,14 +242,14 @@ def track_y(position, net, index=None):
     if not twisted_entry(entry):
         return bottom + MARGIN + index * PITCH
 
-    # drain tracks lie over their own row and its edge, 1.2 um apart
+    # drain tracks lie over their own row and its edge, 1.45 um apart
     row = next(p for p in (position - 1, position + 1) if STACK[p][0] == "row")
     side = STACK[row][3]
     if side > 0:
         edge = spans[row][0] + STRAP + row_height(STACK[row])
     else:
         edge = spans[row][1] - STRAP - row_height(STACK[row])
-    return edge + side * (0.6 - index * 1.2)
+    return edge + side * (0.85 - index * 1.45)
 
 
 def twisted(position):
