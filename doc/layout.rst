@@ -8,7 +8,7 @@ below from it. ``make core`` builds the GDS and runs ``signoff run signoff/core.
 
 .. image:: core_layout.png
 
-The drawn cell measures 145.1 um by 138.6 um (20,109 um2), inside the 150 um by 150 um that the
+The drawn cell measures 145.1 um by 133.0 um (19,297 um2), inside the 150 um by 150 um that the
 architecture allows for the core. The rail capacitors take the lower half of the cell.
 
 Floorplan
@@ -28,31 +28,45 @@ are stacked in one block, listed here from the bottom.
        tracks
    * - vss rail
      - Metal1, ptap1 every 3 um
-   * - TIA nMOS drains
-     - tp and tn on Metal2, twisted at the centre
+   * - gap
+     - source stripes down to the vss rail
    * - TIA nMOS row
-     - 24 units of 3 um by 0.25 um (2 fingers) and two dummies
+     - 24 units of 3 um by 0.25 um (2 fingers) and two dummies, tp and tn drain tracks over it
    * - TIA gates
      - tiap and tian
    * - TIA pMOS row
-     - 24 units of 4.5 um by 0.18 um (3 fingers) and two dummies, sources on vddt
-   * - TIA pMOS drains
-     - tp and tn, twisted
+     - 24 units of 4.5 um by 0.18 um (3 fingers) and two dummies, sources on vddt, drain tracks over it
+   * - gap
+     - source stripes up to the vddt rail
    * - vddt, vnw and vdd rails
      - Metal1, ntap1 every 3 um on vnw only
    * - gain block a
-     - pMOS row, gate channel and nMOS row, 54 units, three dummies
+     - gap, pMOS row, gate channel, nMOS row and gap, 54 units, three dummies
    * - vss rail
      - Metal1, ptap1 every 3 um
    * - gain block b
-     - nMOS row, gate channel and pMOS row, 52 units, two dummies
+     - gap, nMOS row, gate channel, pMOS row and gap, 52 units, two dummies
    * - vdd and vnw rails
      - Metal1, ntap1 on vnw
    * - shunt banks
      - 8 nMOS of 3 um by 0.13 um and the load-gate rppd for each half, at the two upper corners
 
-Every gain-stage row has its drains on a twisted g1p and g1n channel. Gain units are pMOS 1.5 um by 0.13 um
-and nMOS 1 um by 0.18 um. The TIA pMOS row and the pMOS row of block a share one n-well over the three
+Gain units are pMOS 1.5 um by 0.13 um and nMOS 1 um by 0.18 um. The source stripes of a row cross a
+0.9 um gap to their rail, and the drains of the row rise through a via stack to two Metal3 tracks drawn
+over the row itself, so no drain stripe runs beside a source stripe beyond the device.
+
+Signal tracks
+-------------
+
+Every signal track inside the arrays is Metal3 at the minimum width of 0.2 um, well above the Metal1
+stripes and rails. Beyond the array edge a track steps down to Metal2 to pass under the Metal3 spines of
+other nets. The vddt tracks of the rail bank stay on Metal2, where the straps land.
+
+The two drain tracks of a row lie 1.45 um apart, one 0.85 um beyond the edge of the active area on the
+rail side and one 0.6 um inside it. Each row carries both halves (tp and tn in the TIA, g1p and g1n in
+the gain stage), and the halves change places at the array centre so that each half sees the rail for
+half the row. The first net of the pair steps across on Metal4 at x = 0, and the second bridges over it
+on Metal5 between x = -0.55 um and 0.55 um, where no drain lands. The TIA pMOS row and the pMOS row of block a share one n-well over the three
 rails, and block b has its own n-well that reaches over the top vnw rail. Both wells are tied to vnw only.
 
 Vertical Metal3 spines outside the arrays join the tracks of one net across the stack. The photodiode half
@@ -101,9 +115,9 @@ shared between the halves: half a takes the columns at +1, +2 and -3 pitches, ha
 and +3. Every other pair belongs to one half. The centroids of the six groups, computed from the
 placement, coincide between the halves in x and in y to the grid.
 
-The gate channel of both blocks runs tp, lgn1, g1n, an empty slot, g1p, lg1 and tn from the bottom. Each
-TIA output therefore lies beside the other half's load gate, which moves in phase with it, and never beside
-a node of opposite phase. Block a has its pMOS row below the channel and block b its nMOS row, so every net
+The gate channel of both blocks runs tp, lgn1, g1n, g1p, lg1 and tn from the bottom, with one empty slot
+between neighbours and two between g1n and g1p. Each TIA output therefore lies beside the other half's
+load gate, which moves in phase with it, and never beside a node of opposite phase. Block a has its pMOS row below the channel and block b its nMOS row, so every net
 in the channel sees the pMOS row in one block and the nMOS row in the other.
 
 Shunt banks
@@ -126,7 +140,7 @@ on the dmx rail and its bottom plate on both vpd tracks.
 Wiring capacitance
 ------------------
 
-The extraction holds 1,175 fF of wiring capacitance, 513 fF of which is vddt to vss in the rail bank and
+The extraction holds 1,028 fF of wiring capacitance, 514 fF of which is vddt to vss in the rail bank and
 adds to its 50 pF. The differential nets are listed below.
 
 .. list-table:: Extracted coupling of the differential nets (fF)
@@ -140,35 +154,35 @@ adds to its 50 pF. The differential nets are listed below.
      - to the other half's output
      - to the largest other net
    * - tp
-     - 98.6
-     - 26.4
-     - 9.2
-     - 17.3
+     - 73.5
+     - 23.4
+     - 7.0
+     - 10.6
      - 8.4
-     - 25.1 (lgn1)
+     - 9.6 (lgn1)
    * - tn
-     - 98.7
-     - 26.5
-     - 9.2
-     - 17.3
+     - 74.0
+     - 23.8
+     - 7.1
+     - 10.6
      - 8.4
-     - 25.0 (lg1)
+     - 9.4 (lg1)
    * - g1p
-     - 161.8
-     - 49.6
-     - 45.9
+     - 112.9
+     - 37.2
+     - 29.8
      -
-     - 26.2
-     - 27.0 (lg1)
+     - 20.2
+     - 11.1 (lg1)
    * - g1n
-     - 161.9
-     - 48.7
-     - 45.9
+     - 113.6
+     - 36.5
+     - 29.9
      -
-     - 26.2
-     - 32.1 (lgn1)
+     - 20.2
+     - 16.5 (lgn1)
 
-The top level ties lg1 to lf1, and the two together carry 82.3 fF against 84.5 fF for lgn1.
+The top level ties lg1 to lf1, and the two together carry 56.7 fF against 58.9 fF for lgn1.
 
 Ports
 -----
@@ -194,7 +208,7 @@ Every port is labelled once on its metal in the top cell.
      - Metal1
      - between rfn and rd, right of the rail bank
    * - tiap, tian
-     - Metal2
+     - Metal3
      - ends of the TIA gate tracks, left and right
    * - tp, tn, g1p, g1n, lg1
      - Metal3
@@ -228,7 +242,7 @@ Xjd, because no extraction can match it.
    * - pex
      - pass
    * - tia_bw
-     - pass, 1.706 GHz worst (ss_cold)
+     - pass, 1.720 GHz worst (ss_cold)
    * - faults
      - pass, rd_against_rfn caught by drc
    * - verdict
@@ -244,27 +258,28 @@ Xjd, because no extraction can match it.
      - Transimpedance (dBOhm)
    * - tt
      - 2.277
-     - 2.306
-     - +1.2 %
+     - 2.263
+     - -0.6 %
      - 59.5
    * - ss_cold
      - 1.742
-     - 1.706
-     - -2.1 %
+     - 1.720
+     - -1.3 %
      - 59.9
    * - ss_hot
      - 1.778
-     - 1.747
-     - -1.7 %
+     - 1.735
+     - -2.4 %
      - 60.0
    * - ff_cold
      - 2.731
-     - 2.863
-     - +4.8 %
+     - 2.797
+     - +2.4 %
      - 58.8
 
-The schematic column is run with ``--schematic``. The transimpedance is the same on both to the digit
-shown. At tt and ff_cold the extracted TIA is faster than its schematic. The cause has not been traced.
+The schematic column is run with ``--schematic`` and was not run again for the present drawing. The
+transimpedance is the same on both to the digit shown. At ff_cold the extracted TIA is faster than its
+schematic. The cause has not been traced.
 
 Drawing a new version
 ---------------------
@@ -278,6 +293,8 @@ stack of rails, track channels and rows (``STACK``), the spine offsets (``SPINES
 * A row takes the rail two entries away on its source side, so two rails next to each other need an empty
   track channel between them.
 * A net that appears in more than one channel needs a spine, or a strap if it is a rail.
+* A twisted channel holds exactly two nets and draws them over its neighbouring row. Its own height is only
+  the gap that the source stripes cross.
 * Each run of pMOS rows without an nMOS row between them gets one n-well, which takes in a vnw rail placed
   two entries beyond its last row.
 * A gain block with an odd count per half must keep its centre dummy and its three shared pairs.
