@@ -253,7 +253,7 @@ def track_y(position, net, index=None):
 
 
 def twisted(position):
-    return len(STACK[position]) > 2 and STACK[position][2] == "twist"
+    return twisted_entry(STACK[position])
 
 
 def landing(position, net, x):
@@ -384,9 +384,9 @@ for position, entry in enumerate(STACK):
     for index, net in enumerate(entry[1]):
         if not net:
             continue
-        reach = EDGE if signal(net) else 0.3
-        left = spine_x(net, -1) - 0.3 if spine_x(net, -1) else xl - reach
-        right = spine_x(net, 1) + 0.3 if spine_x(net, 1) else xr + reach
+        overhang = EDGE if signal(net) else 0.3
+        left = spine_x(net, -1) - 0.3 if spine_x(net, -1) else xl - overhang
+        right = spine_x(net, 1) + 0.3 if spine_x(net, 1) else xr + overhang
         y = track_y(position, net, index)
         if not twisted(position):
             run(net, y, left, right)
