@@ -17,6 +17,8 @@ T {cascode gate one vgs above the tail node} 2800 300 0 0 0.4 0.4 {}
 T {so it follows the input common mode} 2800 340 0 0 0.4 0.4 {}
 T {integrator between the steering gates, 4.7 pF} 3400 0 0 0 0.4 0.4 {}
 T {decouple the reference gate} 3400 500 0 0 0.4 0.4 {}
+T {divider pulls the reference gate about 60 mV below sref} 3400 760 0 0 0.4 0.4 {}
+T {so the photodiode half keeps its drain out of triode} 3400 800 0 0 0.4 0.4 {}
 T {centring sources, 8 units, about 100 uA each side} 200 1400 0 0 0.4 0.4 {}
 T {steering pair, 8 units each side, sinks from both tia inputs} 200 1800 0 0 0.4 0.4 {}
 T {about 350 ohm degeneration, wider steering range at ss_cold} 400 2200 0 0 0.4 0.4 {}
@@ -308,6 +310,9 @@ C {lab_pin.sym} 3400 430 0 0 {name=l216 sig_type=std_logic lab=gref}
 C {sg13g2_pr/cap_cmim.sym} 3800 400 0 0 {name=cg model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 370 0 0 {name=l217 sig_type=std_logic lab=gref}
 C {lab_pin.sym} 3800 430 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 3400 660 0 0 {name=rgd w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 630 0 0 {name=l900 sig_type=std_logic lab=gref}
+C {lab_pin.sym} 3400 690 0 0 {name=l901 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=cp0 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 1 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 1500 0 0 {name=l220 sig_type=std_logic lab=pbias}
