@@ -17,7 +17,7 @@ T {cascode gate one vgs above the tail node} 2800 300 0 0 0.4 0.4 {}
 T {so it follows the input common mode} 2800 340 0 0 0.4 0.4 {}
 T {integrator between the steering gates, 4.7 pF} 3400 0 0 0 0.4 0.4 {}
 T {decouple the reference gate} 3400 500 0 0 0.4 0.4 {}
-T {divider pulls the reference gate about 60 mV below sref} 3400 760 0 0 0.4 0.4 {}
+T {divider drops the reference gate about 80 mV at ss_hot} 3400 760 0 0 0.4 0.4 {}
 T {so the photodiode half keeps its drain out of triode} 3400 800 0 0 0.4 0.4 {}
 T {centring sources, 8 units, about 100 uA each side} 200 1400 0 0 0.4 0.4 {}
 T {steering pair, 8 units each side, sinks from both tia inputs} 200 1800 0 0 0.4 0.4 {}

@@ -531,6 +531,13 @@ capacitor starts the pair balanced and both gates carry the same supply ripple. 
 light the photodiode-side gate rises, which also lifts the steering sources and keeps
 the steering tail out of triode.
 
+With 200 uA the photodiode half of the steering pair carries most of the tail, and its
+drain (pdin) carries supply ripple. Near triode its output conductance turns that ripple
+into a differential current that the dummy half does not match, which set the supply
+rejection at ss_hot. The divider rgd lowers gref, the steering sources and the tail node
+together, so the photodiode half keeps more drain voltage. A deeper divider puts the tail
+into triode, and longer steering devices raise their saturation voltage, so both lose.
+
 The OTA is a five-transistor OTA with an nMOS cascode in each branch. A plain pair
 with rppd degeneration and long devices stopped at a DC gain of 30 to 80 at every
 corner, because the input devices carry about 0.3 uA each and their own output
@@ -553,6 +560,7 @@ OTA         input isolation  rppd 0.5/40       1 + 1  about 21 kOhm ahead of eac
 integrator  ci               cap_cmim 56 x 56  1      4.7 pF between the steering gates
 integrator  rg               rppd 0.5/8        1      reference gate from sref
 integrator  cg               cap_cmim 20 x 20  1      0.6 pF on the reference gate
+integrator  rgd              rppd 0.5/250      1      divider with rg, lowers the reference gate
 centring    pMOS sources     2.5/1             8 + 8  12.5 uA per unit from pbias, 100 uA per side
 steering    pair             3/0.25            8 + 8  unchanged from the first cut
 steering    degeneration     rppd 1/1          1 + 1  unchanged
