@@ -568,22 +568,25 @@ steering    tail             2/1               15     unchanged
 ==========  ===============  ================  =====  ============================================
 
 The loop corner follows Gm/ci times the steering transconductance, RF and the gain of
-the two post-amplifier stages. The capacitor was sized for stages of 1.3 to 1.6 each,
-judged at tt with the present stages (1.25 each at tt), so the low corner at tt
-(162 kHz) leaves room for the larger gain of the ratio stages. The
-AC coupling into the followers (about 96 kHz) keeps the low corner above 60 kHz at
-every corner on its own.
+the two post-amplifier stages. The AC coupling into the followers (about 96 kHz) keeps
+the low corner above 60 kHz at every corner on its own.
 
-The figures below are from ``signoff sim signoff/funtia.toml BENCH --corner C
---samples 0`` on the schematic with the present gain stages, which give 0.31 per
-stage at ss_cold, so the slow corners there say little about the loop itself.
+The whole sign-off run of the channel (core extracted, 30 mismatch samples) gave a low
+corner of 104 kHz to 194 kHz, a loop margin of at least 76 degrees, at most 3.2 mV
+between the gain 2 outputs and at least 0.23 V of integrator headroom. The OTA's
+in-circuit DC gain (``ota_gain`` from the offset testbench, the lower of 0 and 200 uA)
+is short of the 300 the plan asks for at three corners. With the first-cut gain stages
+it was 380 at tt. The ratio gain stages moved the gain 2 outputs, and with them the
+OTA's input common mode, to 0.55 V to 0.69 V. The cause of the lower gain has not been
+traced further. At ss_hot an OTA output within about 0.2 V of vdd was seen to push the
+mirror out of saturation. The loop then acts partly as a proportional loop, but its
+residual stays well inside the offset rows.
 
-=======  ==============  ===============  ============  ========
-Corner   f_low (kHz)     loop PM (deg)    OTA gain      psrr (dB)
-=======  ==============  ===============  ============  ========
-tt       135 to 163      77.1 to 80.9     380           -44.2
-ss_cold  82 to 92        not run          383           -44.3
-ss_hot   85 to 89        87.5 to 89.5     99            -41.0
-ff_cold  237 to 346      64.9 to 71.0     472           -21.6
-=======  ==============  ===============  ============  ========
-
+=======  ==========================
+Corner   OTA gain, worst of 30 to best
+=======  ==========================
+tt       51 to 141
+ss_cold  266 to 325
+ss_hot   24 to 46
+ff_cold  36 to 112
+=======  ==========================

@@ -52,6 +52,11 @@ Figures from `signoff run signoff/funtia.toml` on commit 858476b, every transist
 | eye_stretch | min 60 % | | not measured | | | no (stretch) |
 <!-- end of results -->
 
+`signoff` labels these rows "on the schematic" because four of the five cells are simulated from their
+schematics. The core netlist in the run (`build/signoff/funtia/netlists/core.spice`) is the extraction of
+`build/gds/core.gds`. The drawn core also passes its own configuration, `signoff run signoff/core.toml`
+(DRC, LVS, extraction and the TIA bandwidth row on the core alone), with SIGNOFF PASS in the same CI run.
+
 ![differential transimpedance at tt](doc/ac_tt.png)
 
 The plot is the `ac` testbench at tt with the core extracted from its layout and the other cells on their
