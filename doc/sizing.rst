@@ -538,24 +538,36 @@ rejection at ss_hot. The divider rgd lowers gref, the steering sources and the t
 together, so the photodiode half keeps more drain voltage. A deeper divider puts the tail
 into triode, and longer steering devices raise their saturation voltage, so both lose.
 
-The OTA is a five-transistor OTA with an nMOS cascode in each branch. A plain pair
-with rppd degeneration and long devices stopped at a DC gain of 30 to 80 at every
-corner, because the input devices carry about 0.3 uA each and their own output
-resistance sets the gain whatever the degeneration. The cascode gate is one diode
-drop above the tail node (ob1 from a 0.2 uA pbias source), so it follows the input
-common mode, which moves by about 0.2 V with photocurrent in the present gain stages.
-The pMOS mirror is 16 um long, and its output resistance then sets the gain as long as
-the output stays about 0.25 V below vdd.
+The OTA is a current-mirror OTA whose only high-impedance node is its output. The input
+pair carries about 90 nA per unit from a 1.4 µA tail into the pMOS diode loads ol1 (node
+od, gate ib) and ol2 (node oe, gate ia). Eight long pMOS units on each diode node copy
+about one seventh of the load current. om1 sources the copy of od into integ, and om2
+feeds the copy of oe into a cascoded nMOS mirror (on1 and oc1 as the diode, on2 and oc2 as
+the output), which sinks it from integ. The output pole stays on ci, as with a
+five-transistor OTA, but the output swings from below 0.45 V to within 0.25 V of vdd
+whatever the input level. This matters because the gain 2 outputs sit at 0.53 V to 0.65 V,
+while integ must reach from 0.53 V in the dark up to 0.85 V at ss_cold with 200 µA.
+
+The DC gain is the input pair's gm/Id times the Early voltage of the om1 units at their
+source-drain voltage, since the cascoded sink has five to twenty times their output
+resistance. It is lowest near the top of the swing at ss_hot, where om1 keeps 0.26 V and a
+gm/gds near 500. The mirror ratio sets the loop transconductance (2.0 µS at ss_hot to
+4.3 µS at ff_cold). Degeneration would lower the gain by the same factor, so the pair has
+none. om1 and om2 are the same units, so both sides share one ratio, which stays between
+0.134 and 0.150 over the corners although the loads are shorter. The sink units are 0.15 µm wide
+to keep their gate voltage near 0.2 V at ss_hot, where 2 µm units sat at 66 mV and left
+the diode side out of saturation. oc1 biases the cascodes from the same current, so the
+drains of on1 and on2 sit within 3 mV of each other.
 
 ==========  ===============  ================  =====  ============================================
 Block       Device           Size (µm)         Units  Reason
 ==========  ===============  ================  =====  ============================================
-OTA         input pair       2/4               8 + 8  low Vth at the gain 2 output level
-OTA         degeneration     rppd 0.5/225      1 + 1  about 117 kOhm, Gm near 4 uS
-OTA         cascodes         2/1               8 + 8  DC gain above 300 where the mirror has room
-OTA         mirror           1/16              8 + 8  output resistance at 0.3 uA
-OTA         tail             0.5/10            1      0.6 uA to 0.9 uA from nbias
-OTA         cascode bias     0.15/4 and 0.2/3  1 + 1  pbias source and diode onto the tail node
+OTA         input pair       4/4               8 + 8  weak inversion, tail node above 0.25 V at ss_cold
+OTA         diode loads      2/4               8 + 8  seven times the copied current, sets the loop Gm
+OTA         copies           1/16              8 + 8  output resistance near vdd - 0.25 V, one ratio
+OTA         sink mirror      0.15/8            8 + 8  gate voltage near 0.2 V at ss_hot
+OTA         sink cascodes    0.15/8            8 + 8  biased from the diode side of the mirror
+OTA         tail             1/10              1      1.36 uA to 1.64 uA from nbias
 OTA         input isolation  rppd 0.5/40       1 + 1  about 21 kOhm ahead of each OTA input
 integrator  ci               cap_cmim 56 x 56  1      4.7 pF between the steering gates
 integrator  rg               rppd 0.5/8        1      reference gate from sref
@@ -567,26 +579,42 @@ steering    degeneration     rppd 1/1          1 + 1  unchanged
 steering    tail             2/1               15     unchanged
 ==========  ===============  ================  =====  ============================================
 
+One unit of each OTA device, without mismatch, from a copy of the offset testbench with
+device probes (schematic). Drain-source voltages are magnitudes. Where two are given,
+they are for 0 and 200 µA.
+
+======  ==========  =============  ============  ==============  ==============  ================
+Device  tt Id (nA)  tt VDS (V)     tt Vdsat (V)  ss_hot Id (nA)  ss_hot VDS (V)  ss_hot Vdsat (V)
+======  ==========  =============  ============  ==============  ==============  ================
+oi1     90.2        0.419, 0.429   0.109         85.2            0.330, 0.340    0.143
+ol1     90.2        0.372          0.119         85.1            0.348           0.152
+om1     12.6        0.629, 0.428   0.120         11.4            0.510, 0.264    0.152
+om2     12.6        0.742          0.120         11.4            0.647           0.152
+on1     12.6        0.211          0.124         11.4            0.200           0.160
+on2     12.6        0.212, 0.213   0.124         11.4            0.201, 0.203    0.160
+oc1     12.6        0.237          0.124         11.4            0.228           0.160
+oc2     12.6        0.350, 0.549   0.124         11.4            0.364, 0.607    0.160
+ot      1443        0.400, 0.389   0.264         1361            0.397, 0.386    0.343
+======  ==========  =============  ============  ==============  ==============  ================
+
+The same copy of the testbench gives a DC gain of 2253 and 1582 at tt (0 and 200 µA),
+1070 and 606 at ss_hot, 1603 and 883 at ss_cold, and 2581 and 2080 at ff_cold.
+
 The loop corner follows Gm/ci times the steering transconductance, RF and the gain of
 the two post-amplifier stages. The AC coupling into the followers (about 96 kHz) keeps
 the low corner above 60 kHz at every corner on its own.
 
-The whole sign-off run of the channel (core extracted, 30 mismatch samples) gave a low
-corner of 104 kHz to 194 kHz, a loop margin of at least 76 degrees, at most 3.2 mV
-between the gain 2 outputs and at least 0.23 V of integrator headroom. The OTA's
-in-circuit DC gain (``ota_gain`` from the offset testbench, the lower of 0 and 200 uA)
-is short of the 300 the plan asks for at three corners. With the first-cut gain stages
-it was 380 at tt. The ratio gain stages moved the gain 2 outputs, and with them the
-OTA's input common mode, to 0.55 V to 0.69 V. The cause of the lower gain has not been
-traced further. At ss_hot an OTA output within about 0.2 V of vdd was seen to push the
-mirror out of saturation. The loop then acts partly as a proportional loop, but its
-residual stays well inside the offset rows.
+The project's rows on the loop gave the following with the core extracted. The OTA
+gain, the gain 2 offset and the integrator margin are the worst of 30 mismatch samples,
+and the other columns are taken without mismatch at 0 and 200 µA (the low corner also at
+100 µA, the start-up at 200 µA).
 
-=======  ==========================
-Corner   OTA gain, worst of 30 to best
-=======  ==========================
-tt       51 to 141
-ss_cold  266 to 325
-ss_hot   24 to 46
-ff_cold  36 to 112
-=======  ==========================
+=======  ========  ==============  ===============  ============  ============  ============
+Corner   OTA gain  Gain 2 offset   Integrator       Loop margin   Low corner    Start-up
+                   (mV)            margin (V)       (°)           (kHz)         (µs)
+=======  ========  ==============  ===============  ============  ============  ============
+tt       1522      3.00            0.413            80.4          126 to 139    6.4
+ss_cold  819       3.12            0.237            77.8          154 to 170    5.8
+ss_hot   532       3.42            0.249            84.0          90 to 96      9.1
+ff_cold  2022      2.78            0.519            75.8          173 to 196    4.4
+=======  ========  ==============  ===============  ============  ============  ============
