@@ -5,7 +5,11 @@ V {}
 S {}
 E {}
 T {n-well bias, vdd less the vsg of a 4u/0.5u pmos diode at 10 uA} 1760 -160 0 0 0.4 0.4 {}
-T {tracks the pmos threshold, decoupled to vdd so the wells follow ripple} 1760 -120 0 0 0.4 0.4 {}
+T {tracks the pmos threshold} 1760 -120 0 0 0.4 0.4 {}
+T {well decoupling to vss, 8 x 10u/10u nmos, about 11 pF} 2060 460 0 0 0.4 0.4 {}
+T {wells held still above a few MHz, because the tia sources sit on the filtered rail} 2060 500 0 0 0.4 0.4 {}
+T {nbias decoupling, 4 x 10u/10u nmos} -40 660 0 0 0.4 0.4 {}
+T {ripple on the steering tail turns differential at 200 uA} -40 700 0 0 0.4 0.4 {}
 T {diode for the 20 uA bias current} -40 460 0 0 0.4 0.4 {}
 T {pbias referred to vdd} 360 -120 0 0 0.4 0.4 {}
 T {steering device replica plus 10 kohm} 760 620 0 0 0.4 0.4 {}
@@ -63,6 +67,13 @@ C {lab_pin.sym} 1780 300 0 0 {name=l33 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1820 270 0 1 {name=l34 sig_type=std_logic lab=vnw}
 C {lab_pin.sym} 1820 330 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2100 100 0 0 {name=cw model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 70 0 0 {name=l37 sig_type=std_logic lab=vnw}
-C {lab_pin.sym} 2100 130 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=cw l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 300 0 0 {name=l37 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 2120 270 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 330 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 300 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=cn l=10u w=10u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l41 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 570 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 630 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l44 sig_type=std_logic lab=vss}
