@@ -58,7 +58,8 @@ gain        load gate resistor      rppd 0.5/0.93          1      about 610 Ohm,
 gain        gate resistor shunt     nMOS 3/0.13            8      on at the fast corners only
 bias        well bias diode         pMOS 4/0.5, well vnw   1      forward bias from 0.41 V to 0.49 V
 bias        well bias sink          nMOS 1/1               1      10 uA from the 20 uA reference
-bias        well decoupling         cap_cmim 25 x 25       1      about 0.9 pF from vnw to vdd
+bias        well decoupling         nMOS 10/10             8      about 10 pF from vnw to vss
+bias        nbias decoupling        nMOS 10/10             4      about 4.5 pF, keeps ripple off the tail
 outbuf      follower                nMOS 2.5/0.13          8      about 300 uA, 10 GHz on 50 fF
 ==========  ======================  =====================  =====  ===============================================
 
@@ -119,8 +120,13 @@ N-well forward bias
 -------------------
 
 The bias cell sets vnw to vdd less the source-gate voltage of a 4 µm pMOS diode
-carrying 10 µA, with the diode's own well on vnw, and decouples vnw to vdd with
-cap_cmim so that the wells follow supply ripple with the sources. The bias tracks the
+carrying 10 µA, with the diode's own well on vnw, and decouples vnw to vss with nMOS
+gate capacitance. vnw therefore follows vdd only below about 2 MHz (its ripple is 3 dB
+down there at ss_cold and tt, and 19 dB down at 100 MHz). The TIA's pMOS sources sit on
+the filtered rail vddt, so wells that carried the whole ripple put it back into the TIA
+through the body effect. The design failures page has the measurements. Ripple above
+2 MHz now adds to the forward bias, so 50 mV of ripple at ss_cold lifts it from 0.485 V
+to about 0.535 V at its peaks. The bias tracks the
 pMOS threshold, so the forward bias is largest at ss_cold. The well current is what the
 10 µA sink draws beyond the diode's own current, that is the forward current of every
 source-to-well junction on vnw (about 430 µm of pMOS). At 125 °C it is about 2 µA; a
