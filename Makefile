@@ -12,7 +12,7 @@ KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/gds/core.gds
 EXTRACTED_BENCHES := ac noise psrr
 
-.PHONY: all deps typ corners test pytest signoff core model eye clean
+.PHONY: all deps typ corners crossed test pytest signoff core model eye clean
 
 all: netlists
 
@@ -28,6 +28,10 @@ corners: deps netlists $(CORE_GDS)
 	@for bench in $(CORNER_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; \
 	done
+
+# crossed corners, outside CI: records runs/crossed.csv and runs/crossed_figures.csv
+crossed: deps netlists $(CORE_GDS)
+	$(PYTHON) benches/crossed.py -j $(or $(JOBS),4)
 
 test: pytest signoff
 

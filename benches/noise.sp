@@ -14,6 +14,10 @@ set num_threads=1
 op
 let pd_shot_uarms = v(shot)
 noise v(outp, outn) ipd dec 40 1meg 1.75g
+set wr_vecnames
+set wr_singlescale
+setplot noise1
+wrdata noise.txt inoise_spectrum
 setplot noise2
 let irn_uarms = inoise_total*1e6
 print irn_uarms

@@ -27,6 +27,9 @@ let signal_out = ac1.v(outp) - ac1.v(outn)
 
 let ratio = db(mag(out)/mag(v(vdd)))
 meas ac psrr_db max ratio from=1meg to=1g
+set wr_vecnames
+set wr_singlescale
+wrdata psrr.txt ratio
 
 * frequency of the worst point, the sweep spans exactly 1 MHz to 1 GHz
 let worst = ratio ge vecmax(ratio)
