@@ -546,8 +546,8 @@ into triode, and longer steering devices raise their saturation voltage, so both
 
 The OTA is a current-mirror OTA whose only high-impedance node is its output. The input
 pair carries about 90 nA per unit from a 1.4 µA tail into the pMOS diode loads ol1 (node
-od, gate ib) and ol2 (node oe, gate ia). Eight long pMOS units on each diode node copy
-about one seventh of the load current. om1 sources the copy of od into integ, and om2
+od, gate ib) and ol2 (node oe, gate ia). Eight short pMOS units on each diode node copy
+one eighth of the load current. om1 sources the copy of od into integ, and om2
 feeds the copy of oe into a cascoded nMOS mirror (on1 and oc1 as the diode, on2 and oc2 as
 the output), which sinks it from integ. The output pole stays on ci, as with a
 five-transistor OTA, but the output swings from below 0.45 V to within 0.25 V of vdd
@@ -555,24 +555,34 @@ whatever the input level. This matters because the gain 2 outputs sit at 0.53 V 
 while integ must reach from 0.53 V in the dark up to 0.85 V at ss_cold with 200 µA.
 
 The DC gain is the input pair's gm/Id times the Early voltage of the om1 units at their
-source-drain voltage, since the cascoded sink has five to twenty times their output
-resistance. It is lowest near the top of the swing at ss_hot, where om1 keeps 0.26 V and a
-gm/gds near 500. The mirror ratio sets the loop transconductance (2.0 µS at ss_hot to
-4.3 µS at ff_cold). Degeneration would lower the gain by the same factor, so the pair has
-none. om1 and om2 are the same units, so both sides share one ratio, which stays between
-0.134 and 0.150 over the corners although the loads are shorter. The sink units are 0.15 µm wide
-to keep their gate voltage near 0.2 V at ss_hot, where 2 µm units sat at 66 mV and left
-the diode side out of saturation. oc1 biases the cascodes from the same current, so the
-drains of on1 and on2 sit within 3 mV of each other.
+source-drain voltage. It is lowest near the top of the swing at ss_hot, where om1 keeps
+0.265 V and a gm/gds near 440. The mirror ratio sets the loop transconductance.
+Degeneration would lower the gain by the same factor, so the pair has none. Each diode
+load is eight fingers of the copy unit's own width and length, and om1 and om2 are the
+same units, so both sides share one ratio of 1:8. It measures 0.125 to 0.126 at the four
+corners. The sink units are 0.15 µm wide to keep their gate voltage near 0.17 V at ss_hot,
+where 2 µm units sat at 66 mV and left the diode side out of saturation. oc1 biases the
+cascodes from the same current, so the drains of on1 and on2 sit within 4 mV of each
+other.
+
+The copies and the sink mirror are short because every device of the OTA lies inside the
+loop, about a decade above its crossing. In weak inversion the transit time of a channel
+grows with the square of its length and does not fall with current. Copies of 1 µm by
+16 µm delayed their drain current by about 100 ns, and together with the 8 µm sink mirror
+and the diode nodes they took the loop's phase to -146° at 0.8 MHz at ff_cold. The margin
+at the crossing stayed at 76°, but 1/(1 + T) and with it the transimpedance rose by
+1.7 dB near 750 kHz. With 4 µm copies and sink units the rise is at most 0.44 dB, and the
+design failures page has the trace. The price is OTA gain, which fell from 606 to 512 at
+ss_hot and from 883 to 541 at ss_cold without mismatch.
 
 ==========  ===============  ================  =====  ============================================
 Block       Device           Size (µm)         Units  Reason
 ==========  ===============  ================  =====  ============================================
 OTA         input pair       4/4               8 + 8  weak inversion, tail node above 0.25 V at ss_cold
-OTA         diode loads      2/4               8 + 8  seven times the copied current, sets the loop Gm
-OTA         copies           1/16              8 + 8  output resistance near vdd - 0.25 V, one ratio
-OTA         sink mirror      0.15/8            8 + 8  gate voltage near 0.2 V at ss_hot
-OTA         sink cascodes    0.15/8            8 + 8  biased from the diode side of the mirror
+OTA         diode loads      2/4, 8 fingers    8 + 8  eight copy units, one ratio at every corner
+OTA         copies           0.25/4            8 + 8  transit delay far above the loop crossing
+OTA         sink mirror      0.15/4            8 + 8  gate voltage near 0.17 V at ss_hot, short
+OTA         sink cascodes    0.15/4            8 + 8  biased from the diode side of the mirror
 OTA         tail             1/10              1      1.36 uA to 1.64 uA from nbias
 OTA         input isolation  rppd 0.5/40       1 + 1  about 21 kOhm ahead of each OTA input
 integrator  ci               cap_cmim 56 x 56  1      4.7 pF between the steering gates
@@ -592,35 +602,41 @@ they are for 0 and 200 µA.
 ======  ==========  =============  ============  ==============  ==============  ================
 Device  tt Id (nA)  tt VDS (V)     tt Vdsat (V)  ss_hot Id (nA)  ss_hot VDS (V)  ss_hot Vdsat (V)
 ======  ==========  =============  ============  ==============  ==============  ================
-oi1     90.2        0.419, 0.429   0.109         85.2            0.330, 0.340    0.143
-ol1     90.2        0.372          0.119         85.1            0.348           0.152
-om1     12.6        0.629, 0.428   0.120         11.4            0.510, 0.264    0.152
-om2     12.6        0.742          0.120         11.4            0.647           0.152
-on1     12.6        0.211          0.124         11.4            0.200           0.160
-on2     12.6        0.212, 0.213   0.124         11.4            0.201, 0.203    0.160
-oc1     12.6        0.237          0.124         11.4            0.228           0.160
-oc2     12.6        0.350, 0.549   0.124         11.4            0.364, 0.607    0.160
-ot      1443        0.400, 0.389   0.264         1361            0.397, 0.386    0.343
+oi1     90.3        0.428, 0.438   0.109         85.2            0.329, 0.339    0.143
+ol1     90.3        0.363          0.116         85.2            0.350           0.150
+om1     11.4        0.629, 0.428   0.116         10.7            0.510, 0.265    0.150
+om2     11.4        0.788          0.116         10.7            0.701           0.150
+on1     11.4        0.189          0.114         10.7            0.174           0.149
+on2     11.4        0.190, 0.192   0.114         10.7            0.176, 0.178    0.149
+oc1     11.4        0.213          0.114         10.7            0.199           0.149
+oc2     11.4        0.371, 0.570   0.114         10.7            0.389, 0.632    0.148
+ot      1443        0.400, 0.389   0.264         1361            0.396, 0.385    0.343
 ======  ==========  =============  ============  ==============  ==============  ================
-
-The same copy of the testbench gives a DC gain of 2253 and 1582 at tt (0 and 200 µA),
-1070 and 606 at ss_hot, 1603 and 883 at ss_cold, and 2581 and 2080 at ff_cold.
 
 The loop corner follows Gm/ci times the steering transconductance, RF and the gain of
 the two post-amplifier stages. The AC coupling into the followers (about 96 kHz) keeps
 the low corner above 60 kHz at every corner on its own.
 
-The project's rows on the loop gave the following with the core extracted. The OTA
-gain, the gain 2 offset and the integrator margin are the worst of 30 mismatch samples,
-and the other columns are taken without mismatch at 0 and 200 µA (the low corner also at
-100 µA, the start-up at 200 µA).
+The project's rows on the loop gave the following with the core extracted and without
+mismatch (``signoff sim`` with ``--samples 0``). The columns are taken at 0 and 200 µA, the
+low corner and the rise also at 100 µA, and the start-up at 200 µA. The rise is the largest
+rise of the transimpedance above its 100 MHz value below 30 MHz, read from the ``ac``
+table.
 
-=======  ========  ==============  ===============  ============  ============  ============
-Corner   OTA gain  Gain 2 offset   Integrator       Loop margin   Low corner    Start-up
-                   (mV)            margin (V)       (°)           (kHz)         (µs)
-=======  ========  ==============  ===============  ============  ============  ============
-tt       1522      3.00            0.413            80.4          126 to 139    6.4
-ss_cold  819       3.12            0.237            77.8          154 to 170    5.8
-ss_hot   532       3.42            0.249            84.0          90 to 96      9.1
-ff_cold  2022      2.78            0.519            75.8          173 to 196    4.4
-=======  ========  ==============  ===============  ============  ============  ============
+=======  ========  =============  ==============  ============  ==========  =========  ==========
+Corner   OTA gain  Gain 2 offset  Integrator      Loop margin   Low corner  Rise (dB)  Start-up
+                   (mV)           margin (V)      (°)           (kHz)                  (µs)
+=======  ========  =============  ==============  ============  ==========  =========  ==========
+tt       1016      0.26           0.428           87.9 to 88.6  136 to 151  0.30       6.6
+ss_cold  541       0.21           0.253           87.2 to 88.1  167 to 185  0.44       5.6
+ss_hot   512       0.48           0.265           88.6 to 89.2  96 to 103   0.23       9.2
+ff_cold  1332      0.22           0.542           87.0 to 88.0  186 to 213  0.39       4.6
+=======  ========  =============  ==============  ============  ==========  =========  ==========
+
+With 30 mismatch samples at ss_hot the ``offset`` testbench gives at worst an OTA gain of
+454, 5.73 mV at the gain 2 outputs, 6.09 mV at the outputs and 0.250 V of integrator
+margin, against 532, 3.42 mV and 0.249 V in the whole run of e67fa1a with the 16 µm copies.
+The smaller copies and sink units match less well, which is the likely cause of the larger
+gain 2 offset. The ``psrr`` testbench with 30 samples at ss_hot gives -27.49 dB at worst
+(sample 26, 200 µA), against -27.53 dB in that run. The other corners have not been rerun
+with mismatch since the change.
