@@ -52,8 +52,15 @@ core: deps netlists $(CORE_GDS)
 	  $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; \
 	done
 
-model eye:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# the model's fit and bandwidth check at every corner
+model: deps netlists $(CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) model -j 2
+
+# the eye bench at every corner, then longer eyes at 0, 100 and 200 uA into runs/ and doc/eye_tt.png
+eye: deps netlists $(CORE_GDS)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(SIGNOFF) sim $(CONFIG) eye -j 2
+	$(PYTHON) benches/eyes.py build/signoff/funtia.sim.eye/spec/eye -j 2
 
 clean:
 	rm -rf build

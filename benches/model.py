@@ -103,8 +103,8 @@ def environment():
     return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
-def simulate(folder, header, netlist, name):
-    fixture = FIXTURE.format(header=header, netlist=netlist, iavg=IAVG, root=ROOT)
+def simulate(folder, header, netlist, name, iavg):
+    fixture = FIXTURE.format(header=header, netlist=netlist, iavg=iavg, root=ROOT)
     deck = folder / f"model_{name}.sp"
     deck.write_text(DECKS[name].format(fixture=fixture))
     log = folder / f"model_{name}.log"
@@ -117,10 +117,10 @@ def simulate(folder, header, netlist, name):
         raise Failure(f"ngspice failed on {deck.name} (exit {result.returncode}): {' / '.join(lines[:3]) or 'see ' + log.name}")
 
 
-def characterise(folder, header, netlist):
-    # transistor runs at iavg = 100 uA, then the fits
+def characterise(folder, header, netlist, iavg=IAVG):
+    # transistor runs, then the fits
     for name in DECKS:
-        simulate(folder, header, netlist, name)
+        simulate(folder, header, netlist, name, iavg)
 
     figures = dict(measure_ac(folder))
     f, zt = modelfit.read_complex(folder / "ac.txt", "zt_re", "zt_im")
@@ -172,14 +172,24 @@ def model_bandwidth(folder):
     table = read_table(folder / "tones.txt", ["frequency", "zt"])
     if np.any(table["zt"] <= 0):
         raise Failure(f"{folder / 'tones.txt'}: model transimpedance not positive")
-    return modelfit.bandwidth(table["frequency"], table["zt"])
+    ref, bw = modelfit.bandwidth(table["frequency"], table["zt"])
+    leak = read_table(folder / "leak.txt", ["frequency", "leak"])
+    if leak["leak"][0] <= 0:
+        raise Failure(f"{folder / 'leak.txt'}: model supply leak not positive")
+    return ref, bw, 20 * np.log10(leak["leak"][0])
+
+
+def transistor_leak(folder):
+    f, leak = modelfit.read_complex(folder / "psrr.txt", "leak_re", "leak_im")
+    return float(np.interp(np.log10(modelfit.F_REF), np.log10(f), 20 * np.log10(np.abs(leak))))
 
 
 def main():
     try:
         folder, header, netlist = environment()
         params, figures, errors = characterise(folder, header, netlist)
-        zt_ref, bw = model_bandwidth(folder)
+        zt_ref, bw, model_leak = model_bandwidth(folder)
+        leak = transistor_leak(folder)
     except Failure as exc:
         print(f"model.py: {exc}", file=sys.stderr)
         return 1
@@ -190,6 +200,8 @@ def main():
     print(f"bw_ghz = {transistor_bw:.5g}")
     print(f"model_zt_dbohm = {zt_ref:.5g}")
     print(f"zt_dbohm = {figures['zt_dbohm']:.5g}")
+    print(f"model_leak_100mhz_db = {model_leak:.4g}")
+    print(f"leak_100mhz_db = {leak:.4g}")
     for name, value in errors.items():
         print(f"{name} = {value:.4g}")
     return 0

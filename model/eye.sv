@@ -8,6 +8,7 @@ module eye #(
     parameter real RIPPLE_HZ = 100.0e6,
     parameter int LEAD_BITS = 512,
     parameter int BITS = 32768,
+    parameter int TRACE_BITS = 0,
     parameter longint unsigned SEED = 64'd1
 );
 
@@ -61,7 +62,7 @@ module eye #(
   endfunction
 
   initial begin
-    int file, total, bit_index, phase, delay, owner;
+    int file, trace, total, bit_index, phase, delay, owner;
     real level, previous, current, sample[2];
 
     foreach (one_count[d]) begin
@@ -78,6 +79,11 @@ module eye #(
     // history[0] is the bit being sent, history[1..3] the ones before it
     foreach (history[k]) history[k] = 0;
     total = LEAD_BITS + BITS + 3;
+
+    if (TRACE_BITS > 0) begin
+      trace = $fopen("trace.txt", "w");
+      $fdisplay(trace, "time_ps quiet ripple");
+    end
 
     // half a step off the model's own instants, so inputs never race its update
     #(STEP_PS / 2.0);
@@ -105,6 +111,8 @@ module eye #(
       // this step closes phase of bit_index; delays reach back three bits
       sample[0] = quiet_p - quiet_n;
       sample[1] = ripple_p - ripple_n;
+      if (bit_index >= LEAD_BITS && bit_index < LEAD_BITS + TRACE_BITS)
+        $fdisplay(trace, "%.4f %.9e %.9e", (n - LEAD_BITS * STEPS_PER_BIT + 0.5) * STEP_PS, sample[0], sample[1]);
       for (int back = 0; back < 3; back++) begin
         owner = bit_index - back;
         delay = back * STEPS_PER_BIT + phase;
@@ -132,6 +140,7 @@ module eye #(
                 one_sum[0][d] / one_count[d], zero_sum[0][d] / zero_count[d], one_low[0][d], zero_high[0][d],
                 one_sum[1][d] / one_count[d], zero_sum[1][d] / zero_count[d], one_low[1][d], zero_high[1][d]);
     $fclose(file);
+    if (TRACE_BITS > 0) $fclose(trace);
     $finish;
   end
 

@@ -86,6 +86,17 @@ module funtia #(
     w = 2.0 * PI * warp_hz;
     c = (warp_hz > 0.0) ? w / $tan(w * STEP / 2.0) : 2.0 / STEP;
     norm = d0 + d1 * c + d2 * c * c;
+
+    // a first-order section keeps its own form, without a cancelled pole at z = -1
+    if (n2 == 0.0 && d2 == 0.0) begin
+      b0[k] = (n0 + n1 * c) / norm;
+      b1[k] = (n0 - n1 * c) / norm;
+      b2[k] = 0.0;
+      a1[k] = (d0 - d1 * c) / norm;
+      a2[k] = 0.0;
+      return;
+    end
+
     b0[k] = (n0 + n1 * c + n2 * c * c) / norm;
     b1[k] = (2.0 * n0 - 2.0 * n2 * c * c) / norm;
     b2[k] = (n0 - n1 * c + n2 * c * c) / norm;
@@ -133,7 +144,6 @@ module funtia #(
     return -SWING_LOW * $tanh(v / -SWING_LOW);
   endfunction
 
-
   initial begin
     real f;
 
@@ -154,7 +164,7 @@ module funtia #(
     place(LEAK_B, 1.0, LEAK_B_N1, LEAK_B_N2, 1.0, LEAK_B_D1, LEAK_B_D2, 0.0);
     place(LEAK_C, 1.0, 0.0, 0.0, 1.0, 1.0 / (2.0 * PI * LEAK_POLE_HZ), 0.0, 0.0);
 
-    // white noise sampled at 1/STEP has a one-sided density of sigma^2 STEP * 2
+    // a sample sigma every STEP is a one-sided density of sigma sqrt(2 STEP)
     noise_sigma = NOISE_WHITE / $sqrt(2.0 * STEP);
 
     // (1 + s / wc) / (1 + s / wf): the far pole at a quarter of the step rate

@@ -4,6 +4,7 @@ module tones #(
     parameter real IAVG = 100.0e-6,
     parameter real AMPLITUDE = 10.0e-6,
     parameter real VDD = 1.2,
+    parameter real SUPPLY_TONE = 0.01,
     parameter real STOP_HZ = 10.0e9,
     parameter int POINTS_PER_DECADE = 160
 );
@@ -64,6 +65,26 @@ module tones #(
       $fdisplay(file, "%.9e %.9e", f, 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / WINDOW / AMPLITUDE);
     end
 
+    $fclose(file);
+
+    // supply tone at 100 MHz, 10 mV, for the leak
+    f = 10 * RESOLUTION_HZ;
+    iph = IAVG;
+    in_phase = 0.0;
+    quadrature = 0.0;
+    for (int n = 0; n < SETTLE + WINDOW; n++) begin
+      t = n * STEP;
+      vdd = VDD + SUPPLY_TONE * $sin(2.0 * PI * f * t);
+      #(STEP_PS);
+      vdiff = outp - outn;
+      if (n >= SETTLE) begin
+        in_phase += vdiff * $sin(2.0 * PI * f * t);
+        quadrature += vdiff * $cos(2.0 * PI * f * t);
+      end
+    end
+    file = $fopen("leak.txt", "w");
+    $fdisplay(file, "frequency leak");
+    $fdisplay(file, "%.9e %.9e", f, 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / WINDOW / SUPPLY_TONE);
     $fclose(file);
     $finish;
   end
