@@ -61,7 +61,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "runs" / "eyes"), help="work folder")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
-    source, out = Path(args.source), Path(args.out)
+    source, out = Path(args.source).resolve(), Path(args.out).resolve()
 
     jobs = [(corner, current) for corner in CORNERS for current in CURRENTS]
     try:

@@ -173,10 +173,24 @@ def model_bandwidth(folder):
     if np.any(table["zt"] <= 0):
         raise Failure(f"{folder / 'tones.txt'}: model transimpedance not positive")
     ref, bw = modelfit.bandwidth(table["frequency"], table["zt"])
-    leak = read_table(folder / "leak.txt", ["frequency", "leak"])
-    if leak["leak"][0] <= 0:
-        raise Failure(f"{folder / 'leak.txt'}: model supply leak not positive")
-    return ref, bw, 20 * np.log10(leak["leak"][0])
+    return ref, bw, 20 * np.log10(read_leak(folder / "leak.txt"))
+
+
+def read_leak(path):
+    # one tone: a header and a single row
+    if not path.is_file():
+        raise Failure(f"{path}: missing file")
+    lines = path.read_text(errors="replace").split("\n")
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) != 2 or rows[0] != ["frequency", "leak"] or len(rows[1]) != 2:
+        raise Failure(f"{path}: expected the header 'frequency leak' and one row of two numbers")
+    try:
+        leak = float(rows[1][1])
+    except ValueError:
+        raise Failure(f"{path}: not a number: {rows[1][1]!r}") from None
+    if not leak > 0:
+        raise Failure(f"{path}: model supply leak {leak:g} is not positive")
+    return leak
 
 
 def transistor_leak(folder):

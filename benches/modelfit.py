@@ -171,7 +171,7 @@ def fit_loop(f, h, zt_ohm):
     pairs = [r for r in roots if abs(r.imag) > 1e-9 * abs(r)]
     if pairs:
         shelf = next(r.real for r in roots if abs(r.imag) <= 1e-9 * abs(r))
-        pair = [r for r in pairs]
+        pair = pairs
     else:
         ordered = sorted(roots.real, key=abs)
         shelf, pair = ordered[-1], ordered[:2]
@@ -196,7 +196,7 @@ def fit_transimpedance(f, h):
 
 
 def fit_leak(f, h, loop):
-    # leak = gain (1 + n1 s + n2 s^2)^2-fold / (1 + d1 s + d2 s^2)^2-fold (1 + s / wp), through the loop
+    # a gain, two second-order sections, one pole and a delay, ahead of the loop
     band = (f >= LEAK_BAND[0]) & (f <= LEAK_BAND[1])
     if np.count_nonzero(band) < 20:
         raise FitFailure(f"supply sweep has {np.count_nonzero(band)} points from 1 MHz to 2 GHz")
