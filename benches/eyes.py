@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -62,6 +63,13 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     source, out = Path(args.source).resolve(), Path(args.out).resolve()
+
+    # the kit's OSDI models load from the init file that signoff wrote beside the eye runs
+    init = source.parents[1] / "spice"
+    if not (init / ".spiceinit").is_file():
+        print(f"eyes.py: no {init / '.spiceinit'}, run the eye bench first", file=sys.stderr)
+        return 1
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
 
     jobs = [(corner, current) for corner in CORNERS for current in CURRENTS]
     try:
