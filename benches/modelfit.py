@@ -23,6 +23,7 @@ LF_TOLERANCE_DB = 0.5
 LEAK_BAND = (1e6, 2e9)
 LEAK_CHECK = (1e6, 1e9)
 LEAK_TOLERANCE_DB = 1.5
+LEAK_ORDERS = [(4, 5), (6, 7)]
 NOISE_TOLERANCE_DB = 1.5
 NOISE_TOLERANCE_PCT = 5.0
 DELAY_STEPS = 24
@@ -196,15 +197,19 @@ def fit_transimpedance(f, h):
 
 
 def fit_leak(f, h, loop):
-    # a gain, two second-order sections, one pole and a delay, ahead of the loop
+    # a gain, up to three second-order sections, one pole and a delay, ahead of the loop;
+    # the lower order is kept where it meets the tolerance
     band = (f >= LEAK_BAND[0]) & (f <= LEAK_BAND[1])
     if np.count_nonzero(band) < 20:
         raise FitFailure(f"supply sweep has {np.count_nonzero(band)} points from 1 MHz to 2 GHz")
     g = h[band] / loop_shape(f[band], loop)
     fb = f[band]
     check = (fb >= LEAK_CHECK[0]) & (fb <= LEAK_CHECK[1])
-    error, steps, num, den = best_rational(fb, g, 4, 5, SCALE_HF, check)
-    if error > LEAK_TOLERANCE_DB:
+    for zeros, poles in LEAK_ORDERS:
+        error, steps, num, den = best_rational(fb, g, zeros, poles, SCALE_HF, check)
+        if error <= LEAK_TOLERANCE_DB:
+            break
+    else:
         raise FitFailure(f"supply leak fit off by {error:.3g} dB from 1 MHz to 1 GHz (at most {LEAK_TOLERANCE_DB:g})")
     if abs(num[0]) == 0:
         raise FitFailure("supply leak fit has no gain at DC of its band")
@@ -212,11 +217,12 @@ def fit_leak(f, h, loop):
     denominators, lone_pole = factors(np.roots(den[::-1]), SCALE_HF)
     if lone_zero is not None:
         numerators.append((-1 / lone_zero, 0.0))
-    if len(numerators) > 2 or len(denominators) != 2 or lone_pole is None:
-        raise FitFailure("supply leak denominator does not split into two second-order sections and a pole")
-    numerators += [(0.0, 0.0)] * (2 - len(numerators))
+    if len(numerators) > 3 or len(denominators) > 3 or lone_pole is None:
+        raise FitFailure("supply leak does not split into three second-order sections and a pole")
+    numerators += [(0.0, 0.0)] * (3 - len(numerators))
+    denominators += [(0.0, 0.0)] * (3 - len(denominators))
     params = {"LEAK_GAIN": float(num[0])}
-    for name, (n1, n2), (d1, d2) in zip("AB", numerators, denominators):
+    for name, (n1, n2), (d1, d2) in zip("ABC", numerators, denominators):
         params.update({f"LEAK_{name}_N1": float(n1), f"LEAK_{name}_N2": float(n2), f"LEAK_{name}_D1": float(d1), f"LEAK_{name}_D2": float(d2)})
     params["LEAK_POLE_HZ"] = float(-lone_pole / (2 * math.pi))
     params["LEAK_DELAY_STEPS"] = steps
@@ -226,7 +232,7 @@ def fit_leak(f, h, loop):
 def leak_shape(f, p):
     s = 1j * 2 * np.pi * f
     h = p["LEAK_GAIN"] * np.ones_like(s)
-    for name in "AB":
+    for name in "ABC":
         h *= (1 + p[f"LEAK_{name}_N1"] * s + p[f"LEAK_{name}_N2"] * s**2)
         h /= (1 + p[f"LEAK_{name}_D1"] * s + p[f"LEAK_{name}_D2"] * s**2)
     h /= 1 + s / (2 * np.pi * p["LEAK_POLE_HZ"])

@@ -19,7 +19,7 @@ module funtia #(
     parameter real SHELF_ZERO_HZ = 1.3e6,
     parameter real SHELF_POLE_HZ = 1.0e6,
 
-    // supply leak: gain, two second-order sections, one pole and a delay
+    // supply leak: gain, three second-order sections, one pole and a delay
     parameter real LEAK_GAIN = -0.01,
     parameter real LEAK_A_N1 = 0.0,
     parameter real LEAK_A_N2 = 0.0,
@@ -29,6 +29,10 @@ module funtia #(
     parameter real LEAK_B_N2 = 0.0,
     parameter real LEAK_B_D1 = 0.0,
     parameter real LEAK_B_D2 = 0.0,
+    parameter real LEAK_C_N1 = 0.0,
+    parameter real LEAK_C_N2 = 0.0,
+    parameter real LEAK_C_D1 = 0.0,
+    parameter real LEAK_C_D2 = 0.0,
     parameter real LEAK_POLE_HZ = 10.0e9,
     parameter int LEAK_DELAY_STEPS = 0,
 
@@ -61,8 +65,9 @@ module funtia #(
   localparam int LEAK_A = 4;
   localparam int LEAK_B = 5;
   localparam int LEAK_C = 6;
-  localparam int NOISE_RISE = 7;
-  localparam int FLICKER = 8;
+  localparam int LEAK_POLE = 7;
+  localparam int NOISE_RISE = 8;
+  localparam int FLICKER = 9;
   localparam int FLICKER_COUNT = 7;
   localparam int SECTIONS = FLICKER + FLICKER_COUNT;
 
@@ -87,7 +92,15 @@ module funtia #(
     c = (warp_hz > 0.0) ? w / $tan(w * STEP / 2.0) : 2.0 / STEP;
     norm = d0 + d1 * c + d2 * c * c;
 
-    // a first-order section keeps its own form, without a cancelled pole at z = -1
+    // lower orders keep their own form, without a cancelled pole at z = -1
+    if (n1 == 0.0 && n2 == 0.0 && d1 == 0.0 && d2 == 0.0) begin
+      b0[k] = n0 / d0;
+      b1[k] = 0.0;
+      b2[k] = 0.0;
+      a1[k] = 0.0;
+      a2[k] = 0.0;
+      return;
+    end
     if (n2 == 0.0 && d2 == 0.0) begin
       b0[k] = (n0 + n1 * c) / norm;
       b1[k] = (n0 - n1 * c) / norm;
@@ -159,10 +172,11 @@ module funtia #(
     // (s + wz) / (s + wp)
     place(SHELF, 2.0 * PI * SHELF_ZERO_HZ, 1.0, 0.0, 2.0 * PI * SHELF_POLE_HZ, 1.0, 0.0, SHELF_POLE_HZ);
 
-    // (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2), twice, then 1 / (1 + s / wp)
+    // (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2), three times, then 1 / (1 + s / wp)
     place(LEAK_A, 1.0, LEAK_A_N1, LEAK_A_N2, 1.0, LEAK_A_D1, LEAK_A_D2, 0.0);
     place(LEAK_B, 1.0, LEAK_B_N1, LEAK_B_N2, 1.0, LEAK_B_D1, LEAK_B_D2, 0.0);
-    place(LEAK_C, 1.0, 0.0, 0.0, 1.0, 1.0 / (2.0 * PI * LEAK_POLE_HZ), 0.0, 0.0);
+    place(LEAK_C, 1.0, LEAK_C_N1, LEAK_C_N2, 1.0, LEAK_C_D1, LEAK_C_D2, 0.0);
+    place(LEAK_POLE, 1.0, 0.0, 0.0, 1.0, 1.0 / (2.0 * PI * LEAK_POLE_HZ), 0.0, 0.0);
 
     // a sample sigma every STEP is a one-sided density of sigma sqrt(2 STEP)
     noise_sigma = NOISE_WHITE / $sqrt(2.0 * STEP);
@@ -205,6 +219,7 @@ module funtia #(
       settle(LEAK_A, vdd);
       settle(LEAK_B, vdd);
       settle(LEAK_C, vdd);
+      settle(LEAK_POLE, vdd);
       foreach (signal_line[k]) signal_line[k] = ZT_OHM * iph;
       foreach (leak_line[k]) leak_line[k] = LEAK_GAIN * vdd;
       settle(LOOP, signal_line[0] + leak_line[0]);
@@ -214,7 +229,7 @@ module funtia #(
 
     // transimpedance and supply leak
     zt = ZT_OHM * filter(PAIR2, filter(PAIR1, current));
-    leak = LEAK_GAIN * filter(LEAK_C, filter(LEAK_B, filter(LEAK_A, vdd)));
+    leak = LEAK_GAIN * filter(LEAK_POLE, filter(LEAK_C, filter(LEAK_B, filter(LEAK_A, vdd))));
     for (int k = DELAY_STEPS; k > 0; k--) signal_line[k] = signal_line[k-1];
     signal_line[0] = zt;
     for (int k = LEAK_DELAY_STEPS; k > 0; k--) leak_line[k] = leak_line[k-1];

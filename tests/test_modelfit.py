@@ -40,6 +40,10 @@ LEAK = {
     "LEAK_B_N2": -5e-18,
     "LEAK_B_D1": 8e-9,
     "LEAK_B_D2": 5e-18,
+    "LEAK_C_N1": 0.0,
+    "LEAK_C_N2": 0.0,
+    "LEAK_C_D1": 0.0,
+    "LEAK_C_D2": 0.0,
     "LEAK_POLE_HZ": 1.1e9,
     "LEAK_DELAY_STEPS": 11,
 }

@@ -29,7 +29,7 @@ loop, a second-order high-pass followed by a shelf, and then a soft limiter (tan
 | LOOP_HZ, LOOP_Q | Hz, - | offset loop high-pass, s^2 / (s^2 + s w / q + w^2) |
 | SHELF_ZERO_HZ, SHELF_POLE_HZ | Hz | offset loop shelf, (s + wz) / (s + wp) |
 | LEAK_GAIN | V/V | supply leak ahead of the loop, at DC |
-| LEAK_A_N1 ... LEAK_B_D2 | s, s^2 | two sections (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2) of the leak |
+| LEAK_A_N1 ... LEAK_C_D2 | s, s^2 | three sections (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2) of the leak |
 | LEAK_POLE_HZ, LEAK_DELAY_STEPS | Hz, steps | last pole and delay of the leak |
 | NOISE_WHITE | A/rtHz | input-referred white noise |
 | NOISE_CORNER_HZ | Hz | where the rising noise equals the white noise |
@@ -48,7 +48,7 @@ them as `fit.svh` into the run folder. Both testbenches include that file in the
 |---|---|---|
 | transimpedance | complex rational fit from 20 MHz to 20 dB below the 100 MHz value, delay scanned over whole steps | 0.5 dB within 10 dB of the 100 MHz value |
 | offset loop | complex fit below 20 MHz of s^2 (s + c) over a cubic | 0.5 dB |
-| supply leak | complex rational fit of four zeros and five poles, 1 MHz to 2 GHz, after the loop is divided out | 1.5 dB from 1 MHz to 1 GHz |
+| supply leak | complex rational fit of four zeros and five poles, or six and seven where that is not enough, 1 MHz to 2 GHz, after the loop is divided out | 1.5 dB from 1 MHz to 1 GHz |
 | noise | white + rise f^2 + flicker / f on the input-referred density | 1.5 dB, and 5 % of the rms from 1 MHz to 1.75 GHz |
 | swing | extremes of outp - outn under a 1 mA sine at 250 MHz | beyond 50 mV each way |
 
