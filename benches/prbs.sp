@@ -1,9 +1,10 @@
 funtia prbs-7 transient
 .param iavg=100u
+.param ripple=0
 .include $ROOT/benches/fixture.sp
 xdut vdd 0 vpd pdin ibias outp outn funtia
 .include $ROOT/benches/prbs7.sp
-vsup vsrc 0 {vdd}
+vsup vsrc 0 dc {vdd} sin({vdd} {ripple} 100meg)
 ipd vpd pdx dc {iavg}
 gpattern vpd pdx pattern 0 10u
 

@@ -9,7 +9,8 @@ module eye #(
     parameter int LEAD_BITS = 512,
     parameter int BITS = 32768,
     parameter int TRACE_BITS = 0,
-    parameter longint unsigned SEED = 64'd1
+    parameter longint unsigned SEED = 64'd1,
+    parameter bit NOISE = 1
 );
 
   localparam real PI = 3.14159265358979323846;
@@ -28,6 +29,7 @@ module eye #(
   funtia #(
 `include "fit.svh"
       , .SEED(SEED)
+      , .NOISE(NOISE)
   ) quiet (
       .iph (iph),
       .vdd (vdd_quiet),
@@ -38,6 +40,7 @@ module eye #(
   funtia #(
 `include "fit.svh"
       , .SEED(SEED)
+      , .NOISE(NOISE)
   ) rippled (
       .iph (iph),
       .vdd (vdd_ripple),
