@@ -12,7 +12,7 @@ KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/gds/core.gds
 EXTRACTED_BENCHES := ac noise psrr
 
-.PHONY: all deps typ corners crossed test pytest signoff core model eye clean
+.PHONY: all deps typ corners crossed test pytest signoff core model eye datasheet clean
 
 all: netlists
 
@@ -65,6 +65,14 @@ eye: deps netlists $(CORE_GDS)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(SIGNOFF) sim $(CONFIG) eye -j 2
 	$(PYTHON) benches/eyes.py build/signoff/funtia.sim.eye/spec/eye -j 2
+
+# datasheet table and plots, and the README table, from the last whole signoff run of the channel
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/datasheet.py build/signoff/funtia $(RUN_COMMIT)
+	$(PYTHON) doc/results.py build/signoff/funtia $(RUN_COMMIT)
+	$(PYTHON) doc/plots.py build/signoff/funtia/spec/ac
 
 clean:
 	rm -rf build
