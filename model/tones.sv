@@ -30,9 +30,32 @@ module tones #(
       .outn(outn)
   );
 
+  // one tone on the photocurrent (supply = 0) or on the supply (supply = 1), and the output's amplitude
+  // at that frequency over a window of whole periods
+  task automatic lock_in(input real f, input bit supply, output real amplitude);
+    real t, in_phase, quadrature, vdiff, tone;
+    in_phase = 0.0;
+    quadrature = 0.0;
+    for (int n = 0; n < SETTLE + WINDOW; n++) begin
+      t = n * STEP;
+      tone = $sin(2.0 * PI * f * t);
+      if (supply) vdd = VDD + SUPPLY_TONE * tone;
+      else iph = IAVG + AMPLITUDE * tone;
+      #(STEP_PS);
+      vdiff = outp - outn;
+      if (n >= SETTLE) begin
+        in_phase += vdiff * tone;
+        quadrature += vdiff * $cos(2.0 * PI * f * t);
+      end
+    end
+    iph = IAVG;
+    vdd = VDD;
+    amplitude = 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / WINDOW;
+  endtask
+
   initial begin
     int file, bin, last, point;
-    real f, t, in_phase, quadrature, vdiff;
+    real f, amplitude;
 
     file = $fopen("tones.txt", "w");
     $fdisplay(file, "frequency zt");
@@ -49,42 +72,17 @@ module tones #(
       last = bin;
       f = bin * RESOLUTION_HZ;
       if (f > STOP_HZ) break;
-
-      in_phase = 0.0;
-      quadrature = 0.0;
-      for (int n = 0; n < SETTLE + WINDOW; n++) begin
-        t = n * STEP;
-        iph = IAVG + AMPLITUDE * $sin(2.0 * PI * f * t);
-        #(STEP_PS);
-        vdiff = outp - outn;
-        if (n >= SETTLE) begin
-          in_phase += vdiff * $sin(2.0 * PI * f * t);
-          quadrature += vdiff * $cos(2.0 * PI * f * t);
-        end
-      end
-      $fdisplay(file, "%.9e %.9e", f, 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / WINDOW / AMPLITUDE);
+      lock_in(f, 0, amplitude);
+      $fdisplay(file, "%.9e %.9e", f, amplitude / AMPLITUDE);
     end
-
     $fclose(file);
 
     // supply tone at 100 MHz, 10 mV, for the leak
     f = 10 * RESOLUTION_HZ;
-    iph = IAVG;
-    in_phase = 0.0;
-    quadrature = 0.0;
-    for (int n = 0; n < SETTLE + WINDOW; n++) begin
-      t = n * STEP;
-      vdd = VDD + SUPPLY_TONE * $sin(2.0 * PI * f * t);
-      #(STEP_PS);
-      vdiff = outp - outn;
-      if (n >= SETTLE) begin
-        in_phase += vdiff * $sin(2.0 * PI * f * t);
-        quadrature += vdiff * $cos(2.0 * PI * f * t);
-      end
-    end
+    lock_in(f, 1, amplitude);
     file = $fopen("leak.txt", "w");
     $fdisplay(file, "frequency leak");
-    $fdisplay(file, "%.9e %.9e", f, 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / WINDOW / SUPPLY_TONE);
+    $fdisplay(file, "%.9e %.9e", f, amplitude / SUPPLY_TONE);
     $fclose(file);
     $finish;
   end

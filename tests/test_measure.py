@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from casefiles import write_table, write_text
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "measure.py"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -32,25 +34,6 @@ def prbs7_reference(n):
 
 
 BITS = prbs7_reference(254)
-
-
-def write_table(case, filename, columns):
-    folder = CASES / case
-    folder.mkdir(parents=True, exist_ok=True)
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[n], dtype=float) for n in names])
-    lines = [" " + " ".join(f"{n:<15}" for n in names)]
-    lines += [" " + " ".join(f"{x: .8e}" for x in row) for row in data]
-    path = folder / filename
-    path.write_text("\n".join(lines) + "\n")
-    return folder
-
-
-def write_text(case, filename, text):
-    folder = CASES / case
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / filename).write_text(text)
-    return folder
 
 
 def run(mode, folder=None, *extra, env=None):
@@ -118,7 +101,7 @@ def crossing_reference(mag, f_from, f_to):
 
 
 def check_ac(case, mag, freq=FREQ):
-    folder = write_table(case, "ac.txt", {"frequency": freq, "zt": mag(freq)})
+    folder = write_table(case, "ac.txt", {"frequency": freq, "zt": mag(freq)}).parent
     got = ok("ac", folder)
     assert list(got) == ["zt_dbohm", "bw_ghz", "f_low_khz", "zt_peak_db"]
     zt = 20 * math.log10(mag(np.array([100e6]))[0])
@@ -215,19 +198,19 @@ def test_ac_peaking_takes_larger_of_two():
 
 def test_ac_sweep_misses_low_corner():
     f = np.logspace(6, 11, 501)
-    folder = write_table("ac_no_low_corner", "ac.txt", {"frequency": f, "zt": bandpass(f)})
+    folder = write_table("ac_no_low_corner", "ac.txt", {"frequency": f, "zt": bandpass(f)}).parent
     fails("ac", folder, "corner")
 
 
 def test_ac_sweep_misses_bandwidth():
     f = np.logspace(3, 9, 601)
-    folder = write_table("ac_no_bandwidth", "ac.txt", {"frequency": f, "zt": bandpass(f)})
+    folder = write_table("ac_no_bandwidth", "ac.txt", {"frequency": f, "zt": bandpass(f)}).parent
     fails("ac", folder, "bandwidth")
 
 
 def test_ac_sweep_misses_100mhz():
     f = np.logspace(8.5, 11, 251)
-    folder = write_table("ac_no_100mhz", "ac.txt", {"frequency": f, "zt": bandpass(f)})
+    folder = write_table("ac_no_100mhz", "ac.txt", {"frequency": f, "zt": bandpass(f)}).parent
     fails("ac", folder, "100 mhz")
 
 
@@ -239,7 +222,7 @@ SMALL_AC = " frequency       zt\n" + "".join(
 
 
 def broken(case, text):
-    return write_text(case, "ac.txt", text)
+    return write_text(case, "ac.txt", text).parent
 
 
 def test_missing_file():
@@ -371,7 +354,7 @@ def prbs_case(case, bump=None, sign=1.0, extra=None, t=None):
     if extra is not None:
         v = v + extra(t)
     i, vs = supply(t)
-    return write_table(case, "prbs.txt", {"time": t, "vdiff": v, "isupply": i, "vsupply": vs})
+    return write_table(case, "prbs.txt", {"time": t, "vdiff": v, "isupply": i, "vsupply": vs}).parent
 
 
 def eye_reference(c):
@@ -465,7 +448,7 @@ def test_prbs_supply_sign():
 
 def test_prbs_missing_column():
     t = np.linspace(0, T_END, 100)
-    folder = write_table("prbs_missing_column", "prbs.txt", {"time": t, "vdiff": 0 * t, "vsupply": 1.2 + 0 * t})
+    folder = write_table("prbs_missing_column", "prbs.txt", {"time": t, "vdiff": 0 * t, "vsupply": 1.2 + 0 * t}).parent
     fails("prbs", folder, "missing column 'isupply'")
 
 
@@ -473,7 +456,7 @@ def test_prbs_missing_column():
 
 def startup_case(case, t, v, g2=None):
     g2 = 0.002 + 0 * t if g2 is None else g2
-    return write_table(case, "startup.txt", {"time": t, "vdiff": v, "vg2": g2})
+    return write_table(case, "startup.txt", {"time": t, "vdiff": v, "vg2": g2}).parent
 
 
 def test_startup_exponential():
@@ -569,7 +552,7 @@ def test_startup_gain2_never_settles():
 
 def test_startup_missing_gain2_column():
     t = np.linspace(0, 40e-6, 101)
-    folder = write_table("startup_no_g2", "startup.txt", {"time": t, "vdiff": 0 * t})
+    folder = write_table("startup_no_g2", "startup.txt", {"time": t, "vdiff": 0 * t}).parent
     fails("startup", folder, "missing column 'vg2'")
 
 

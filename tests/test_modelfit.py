@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from casefiles import write_table, write_text
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
@@ -55,33 +57,13 @@ def transimpedance(f, p):
     return modelfit.band_shape(f, p) * modelfit.loop_shape(f, p)
 
 
-def write_table(case, filename, columns):
-    folder = CASES / case
-    folder.mkdir(parents=True, exist_ok=True)
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[n], dtype=float) for n in names])
-    lines = [" " + " ".join(f"{n:<15}" for n in names)]
-    lines += [" " + " ".join(f"{x: .10e}" for x in row) for row in data]
-    path = folder / filename
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def write_text(case, filename, text):
-    folder = CASES / case
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / filename
-    path.write_text(text)
-    return path
-
-
 def agrees(fitted, known, names, tolerance):
     return all(abs(fitted[n] - known[n]) <= tolerance * abs(known[n]) for n in names)
 
 
 def fitted_known():
     h = transimpedance(AC_GRID, KNOWN)
-    path = write_table("model_known_poles", "ac.txt", {"frequency": AC_GRID, "zt_re": h.real, "zt_im": h.imag})
+    path = write_table("model_known_poles", "ac.txt", {"frequency": AC_GRID, "zt_re": h.real, "zt_im": h.imag}, digits=10)
     f, zt = modelfit.read_complex(path, "zt_re", "zt_im")
     return modelfit.fit_transimpedance(f, zt)
 
@@ -118,7 +100,7 @@ def test_single_pole_bandwidth():
 
 
 def test_flat_response_has_no_band():
-    path = write_table("model_flat", "ac.txt", {"frequency": AC_GRID, "zt_re": np.full_like(AC_GRID, 900.0), "zt_im": np.zeros_like(AC_GRID)})
+    path = write_table("model_flat", "ac.txt", {"frequency": AC_GRID, "zt_re": np.full_like(AC_GRID, 900.0), "zt_im": np.zeros_like(AC_GRID)}, digits=10)
     f, zt = modelfit.read_complex(path, "zt_re", "zt_im")
     with pytest.raises(modelfit.FitFailure, match="never falls 20 dB"):
         modelfit.fit_transimpedance(f, zt)
@@ -127,7 +109,7 @@ def test_flat_response_has_no_band():
 def test_noisy_curve_fails_tolerance():
     rng = np.random.default_rng(7)
     h = transimpedance(AC_GRID, KNOWN) * (1 + 0.3 * rng.standard_normal(AC_GRID.size))
-    path = write_table("model_ragged", "ac.txt", {"frequency": AC_GRID, "zt_re": h.real, "zt_im": h.imag})
+    path = write_table("model_ragged", "ac.txt", {"frequency": AC_GRID, "zt_re": h.real, "zt_im": h.imag}, digits=10)
     f, zt = modelfit.read_complex(path, "zt_re", "zt_im")
     with pytest.raises(modelfit.FitFailure, match="fit off by|no stable fit"):
         modelfit.fit_transimpedance(f, zt)
@@ -138,7 +120,7 @@ def test_noisy_curve_fails_tolerance():
 def test_known_leak_recovered():
     params = {**KNOWN, **LEAK}
     h = modelfit.leak_shape(AC_GRID, params)
-    path = write_table("model_known_leak", "psrr.txt", {"frequency": AC_GRID, "leak_re": h.real, "leak_im": h.imag})
+    path = write_table("model_known_leak", "psrr.txt", {"frequency": AC_GRID, "leak_re": h.real, "leak_im": h.imag}, digits=10)
     f, leak = modelfit.read_complex(path, "leak_re", "leak_im")
     fitted, error = modelfit.fit_leak(f, leak, KNOWN)
     assert error < 0.05
