@@ -17,7 +17,9 @@ def limits(name):
     return {spec["name"]: spec for spec in data.get("spec", [])}
 
 
-def source(run_dir, netlist):
+def source(run_dir, netlist, figure=""):
+    if figure.split(".")[0] in ("model", "eye"):
+        return "model, fitted to the core extracted and other cells schematic"
     # signoff calls a row schematic while any cell is, so the core's extraction is read from the run's netlists
     extracted = (Path(run_dir) / "netlists" / "core.spice").is_file()
     return "core extracted, other cells schematic" if extracted and netlist == "schematic" else netlist
@@ -36,7 +38,7 @@ def table(specs, values, run_dir):
             status = "no (stretch)" if spec.get("stretch") else "no"
             lines.append(f"| {name} | {bound} {unit} | | not measured | | | {status} |")
             continue
-        numbers = [(float(r["value"]), r["where"], source(run_dir, r["netlist"])) for r in records]
+        numbers = [(float(r["value"]), r["where"], source(run_dir, r["netlist"], spec["figure"])) for r in records]
         pick = max if "max" in spec else min
         worst = pick(numbers, key=lambda item: item[0])
         typical = [n for n in numbers if n[1].startswith("tt")]
