@@ -72,7 +72,6 @@ datasheet:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/datasheet.py build/signoff/funtia $(RUN_COMMIT)
 	$(PYTHON) doc/results.py build/signoff/funtia $(RUN_COMMIT)
-	$(PYTHON) doc/plots.py build/signoff/funtia/spec/ac
 
 clean:
 	rm -rf build

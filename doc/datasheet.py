@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the corner table of doc/datasheet.rst and its plots from a whole signoff run."""
+"""Writes the corner table of doc/datasheet.rst and the plots of the datasheet and README from a whole signoff run."""
 
 import csv
 import re
@@ -79,21 +79,36 @@ def folders(run_dir, bench):
             yield folder, match.group("corner"), match.group("iavg"), match.group("sample")
 
 
-def plot_zt(run_dir):
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    for folder, corner, iavg, _ in folders(run_dir, "ac"):
-        if iavg and float(iavg) == 1e-4 and (folder / "ac.txt").is_file():
-            table = np.loadtxt(folder / "ac.txt", skiprows=1)
-            axes.semilogx(table[:, 0], 20 * np.log10(table[:, 1]), label=corner)
-    axes.set_xlim(1e4, 2e10)
-    axes.set_ylim(30, 65)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title("differential transimpedance at 100 uA, extracted core")
+def finish(figure, axes, xlabel, ylabel, title, name, legend_size=None):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend()
+    axes.legend(fontsize=legend_size)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "zt_corners.png")
+    figure.savefig(ROOT / "doc" / name)
+
+
+def plot_zt(run_dir):
+    # every corner at 100 uA, and tt at every photocurrent
+    at_corners = plt.subplots(figsize=(6, 3.5), dpi=100)
+    at_tt = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for folder, corner, iavg, _ in folders(run_dir, "ac"):
+        if not iavg or not (folder / "ac.txt").is_file():
+            continue
+        table = np.loadtxt(folder / "ac.txt", skiprows=1)
+        zt = 20 * np.log10(table[:, 1])
+        if float(iavg) == 1e-4:
+            at_corners[1].semilogx(table[:, 0], zt, label=corner)
+        if corner == "tt":
+            at_tt[1].semilogx(table[:, 0], zt, label=f"{float(iavg) * 1e6:.0f} uA")
+    for figure, axes in (at_corners, at_tt):
+        axes.set_xlim(1e4, 2e10)
+        axes.set_ylim(30, 65)
+    finish(*at_corners, "frequency (Hz)", "transimpedance (dBOhm)",
+           "differential transimpedance at 100 uA, extracted core", "zt_corners.png")
+    finish(*at_tt, "frequency (Hz)", "transimpedance (dBOhm)",
+           "differential transimpedance at tt, extracted core", "ac_tt.png")
 
 
 def plot_noise(run_dir):
@@ -102,13 +117,8 @@ def plot_noise(run_dir):
         if (folder / "noise.txt").is_file():
             table = np.loadtxt(folder / "noise.txt", skiprows=1)
             axes.loglog(table[:, 0], table[:, 1] * 1e12, label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input-referred noise (pA/rtHz)")
-    axes.set_title("input-referred noise current at 200 uA, extracted core")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "noise_corners.png")
+    finish(figure, axes, "frequency (Hz)", "input-referred noise (pA/rtHz)",
+           "input-referred noise current at 200 uA, extracted core", "noise_corners.png")
 
 
 def plot_psrr(run_dir):
@@ -124,13 +134,8 @@ def plot_psrr(run_dir):
         label = f"{corner}, {float(iavg) * 1e6:.0f} uA, sample {sample}" if sample else corner
         axes.semilogx(table[:, 0], table[:, 1], label=label)
     axes.axhline(-26, color="black", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("supply to differential output (dB)")
-    axes.set_title("supply rejection, worst mismatch sample of each corner")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "psrr_worst.png")
+    finish(figure, axes, "frequency (Hz)", "supply to differential output (dB)",
+           "supply rejection, worst mismatch sample of each corner", "psrr_worst.png", legend_size=8)
 
 
 def main(run_dir, commit):

@@ -68,12 +68,12 @@ The project holds these inner figures with its own rows.
 `signoff` labels these rows "on the schematic" because four of the five cells are simulated from their
 schematics. The core netlist in the run (`build/signoff/funtia/netlists/core.spice`) is the extraction of
 `build/gds/core.gds`. The drawn core also passes its own configuration, `signoff run signoff/core.toml`
-(DRC, LVS, extraction and the TIA bandwidth row on the core alone), with SIGNOFF PASS in the same CI run.
+(DRC, LVS, extraction and the TIA bandwidth row on the core alone), and `.ci/run` gives SIGNOFF PASS for it.
 
 ![differential transimpedance at tt](doc/ac_tt.png)
 
 The plot is the `ac` testbench at tt from the same whole run, with the core extracted from its layout and
-the other cells on their schematics, drawn by `python3 doc/plots.py build/signoff/funtia/spec/ac`.
+the other cells on their schematics, drawn by `make datasheet` (`doc/datasheet.py`).
 
 ![layout of the core cell](doc/core_layout.png)
 
@@ -132,6 +132,7 @@ noise and supply-rejection testbenches of the channel on the extracted core. `ma
 from transistor runs of the same corner and compares its bandwidth with the transistors'. `make eye` runs the
 `eye` bench at each corner and then longer model eyes at 0, 100 and 200 uA, with and without 50 mV of
 100 MHz supply ripple, into `runs/eye_*.csv` and `doc/eye_tt.png`. It also compares the noise-free model
-eye at tt with a short transistor PRBS-7 run under the same ripple (`runs/eye_compare.csv`: 86.5 % from the
-model, 87.4 % from the transistors). Each `signoff` run ends with one verdict line, and only SIGNOFF PASS
+eye at tt with a short transistor PRBS-7 run under the same ripple, core extracted and other cells
+schematic (`runs/eye_compare.csv` from `make eye` on commit 674cd2d: 86.5 % from the model, 87.4 % from the
+transistors). Each `signoff` run ends with one verdict line, and only SIGNOFF PASS
 is signed off. What is not met yet stands in `signoff/pending`, with the worst figure and its reason.
