@@ -17,7 +17,7 @@ ibias vdd ibias 20u
 xbias vdd 0 ibias pbias fbias sref vnw bias
 
 * next stage and wires
-xnext vdd 0 vnw g1p g1n g2p g2n lf2 lf2 gain
+xnext vdd 0 vnw g1p g1n g2p g2n lf2 lf2 lgn2 gain
 cpdin pdin 0 10f
 cdmin dmin 0 10f
 ctp tp 0 5f

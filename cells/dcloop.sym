@@ -17,8 +17,7 @@ B 5 -122.5 -62.5 -117.5 -57.5 {name=sensen dir=in sim_pinnumber=6}
 B 5 117.5 -22.5 122.5 -17.5 {name=integ dir=out sim_pinnumber=7}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=steer dir=in sim_pinnumber=8}
 B 5 -122.5 17.5 -117.5 22.5 {name=nbias dir=in sim_pinnumber=9}
-B 5 -122.5 57.5 -117.5 62.5 {name=pbias dir=in sim_pinnumber=10}
-B 5 -122.5 97.5 -117.5 102.5 {name=sref dir=in sim_pinnumber=11}
+B 5 -122.5 97.5 -117.5 102.5 {name=sref dir=in sim_pinnumber=10}
 L 4 -60 -160 -60 -140 {}
 T {vdd} -68 -135 0 0 0.2 0.2 {}
 L 4 -60 140 -60 160 {}
@@ -37,8 +36,6 @@ L 4 -120 -20 -100 -20 {}
 T {steer} -95 -26 0 0 0.2 0.2 {}
 L 4 -120 20 -100 20 {}
 T {nbias} -95 14 0 0 0.2 0.2 {}
-L 4 -120 60 -100 60 {}
-T {pbias} -95 54 0 0 0.2 0.2 {}
 L 4 -120 100 -100 100 {}
 T {sref} -95 94 0 0 0.2 0.2 {}
 T {@symname} -95 165 0 0 0.3 0.3 {}
