@@ -593,7 +593,7 @@ centring    pMOS sources     2.5/1             10+10  five tail units of current
 centring    degeneration     rppd 1/8          1 + 1  about 0.16 V at 66 uA, lowers the centring noise
 centring    reference diode  2.5/1             2      pref, one tail unit of current
 centring    reference rppd   rppd 1/40         1      five times the centring resistance
-centring    pref decoupling  cap_cmim 20 x 20  1      holds pref to vdd above the diode's corner
+centring    pref decoupling  cap_cmim 20 x 20  1      holds pref to vss above about 20 MHz
 centring    tail replica     2/1               1      one tail unit on nbias
 centring    replica steering 3/0.25            1      on gref, puts the replica drain at the tail node
 centring    replica rppd     rppd 1/7.5        1      the degeneration drop at one tail unit
