@@ -9,7 +9,6 @@ vphoto pdq pdx 0
 
 .control
 set num_threads=1
-option klu
 save vdd outp outn xdut.integ xdut.xchannel.g2p xdut.xchannel.g2n xdut.xchannel.xloop.gref vphoto#branch
 
 * steering stack units: vds - vdss from the model, and drain currents
