@@ -1,5 +1,6 @@
 funtia differential transimpedance
 .param iavg=100u
+.option noopiter
 .include $ROOT/benches/fixture.sp
 xdut vdd 0 vpd pdin ibias outp outn funtia
 vsup vsrc 0 {vdd}

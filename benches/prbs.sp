@@ -1,6 +1,7 @@
 funtia prbs-7 transient
 .param iavg=100u
 .param ripple=0
+.option noopiter
 .include $ROOT/benches/fixture.sp
 xdut vdd 0 vpd pdin ibias outp outn funtia
 .include $ROOT/benches/prbs7.sp
@@ -10,8 +11,9 @@ gpattern vpd pdx pattern 0 10u
 
 .control
 set num_threads=1
+option klu
 save outp outn vsrc vsup#branch
-tran 5p 104.5n 0 10p
+tran 5p 104.5n 0 15p
 let vdiff = v(outp) - v(outn)
 let isupply = -i(vsup)
 let vsupply = v(vsrc)

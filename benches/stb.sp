@@ -1,5 +1,6 @@
 funtia loop stability
 .param iavg=0
+.option noopiter
 .include $ROOT/benches/fixture.sp
 xdut vdd 0 vpd pdin ibias outp outn tiap lf1 lg1 lf2 lg2 integ steer funtia_open
 vsup vsrc 0 {vdd}

@@ -287,12 +287,12 @@ ff_cold (119 mV), against 1.6 mS for the 610 Ohm rppd that they shunt.
 Supply leak without mismatch
 ----------------------------
 
-``signoff sim signoff/funtia.toml psrr --samples 0`` gives the supply-to-output gain
-with no mismatch, and each stage's own leak carried to the output. With common-mode
-gains under 0.5 the two gain stages leak 40 dB to 66 dB below the supply, and the TIA
-pair dominates. Its leak grows with photocurrent, because the offset loop's steering
-halves then carry unequal currents. The mismatch samples of the psrr row were not run
-here.
+``signoff sim signoff/funtia.toml psrr --samples 0`` gave the supply-to-output gain
+with no mismatch, and each stage's own leak carried to the output (that split is now
+printed by ``benches/leak.sp``). With common-mode gains under 0.5 the two gain stages
+leak 40 dB to 66 dB below the supply, and the TIA pair dominates. Its leak grows with
+photocurrent, because the offset loop's steering halves then carry unequal currents.
+The mismatch samples of the psrr row were not run here.
 
 =======  =========  =========  =============  ================  ================
 Corner   iavg (µA)  psrr (dB)  TIA leak (dB)  Gain 1 leak (dB)  Gain 2 leak (dB)

@@ -1,0 +1,244 @@
+Simulation time
+===============
+
+The CPU time of a testbench is the user time of one ngspice process on one sign-off run folder, from
+``/usr/bin/time -f %U ngspice -b run.sp`` with signoff's ``.spiceinit`` beside the deck. The run folder
+before a change is the one that ``signoff run signoff/funtia.toml`` wrote for commit 3f8d72b, and the one
+after is the one that ``signoff sim signoff/funtia.toml BENCH -j 2`` wrote for this commit. Both hold the
+same ``cells.spice``, with the core extracted from its layout. Each pair ran side by side, one process
+each, on an 8-core machine that other simulations shared. A time can therefore vary by about 20 % from one
+repeat to the next. The short decks were repeated three times, and the tables give the median. ngspice's
+``rusage all`` gives the Newton iterations, and these do not vary from run to run. About 2 to 3.5 s of
+every run is ngspice reading and expanding the netlist (the kit's device subcircuits with their
+parameters), and no deck option changes that part.
+
+The whole ``signoff run`` was not repeated, and neither were ``.ci/run``, the planted faults, the
+``offset``, ``model`` and ``eye`` benches, or ``make eye`` as a whole. Its transistor run, the ``prbs``
+deck at tt and 100 µA with 50 mV of 100 MHz supply ripple, was repeated with both steps: the eye is
+87.39 % with 10 ps, as ``runs/eye_compare.csv`` records, and 87.31 % with 15 ps
+(``signoff sim signoff/funtia.toml prbs --corner tt --samples 0 --at iavg=0.0001 --at ripple=0.05 -j 1``).
+Before figures come from the run folders of commit 3f8d72b, and after figures from the ``signoff sim``
+runs named under each table.
+
+Options
+-------
+
+``.option noopiter`` skips ngspice's first plain Newton attempt at the operating point. That attempt fails
+on this circuit, so gmin stepping follows anyway. The sparse solver keeps the pivot order that it chose in
+the failed attempt, with 23,542 fill-ins against 699 when it chooses it in gmin stepping, so every later
+factorisation is slow. In one ``psrr`` operating point at tt the Newton iterations fell from 285 to 185,
+and at ss_hot from 176 to 76.
+
+``option klu`` (the KLU solver) does not help the decks whose time goes into operating points. With
+``noopiter`` in 28 ``psrr`` runs (four corners, both photocurrents, mismatch samples 1 to 6), gmin
+stepping took 9,257 iterations with KLU and 5,382 with the default solver. KLU took more in 26 of the 28
+runs and the same number in the other two. In three ``stb`` runs the totals were 4,419 with KLU and 4,518
+without. ``psrr``, ``ac``, ``stb`` and ``noise`` therefore keep the default solver, and ``noise`` must
+keep it anyway, since KLU breaks ``.noise``. In the two transients the iterations are the same with either
+solver, and KLU factors in less than half the time. ``prbs`` and ``startup`` use it.
+
+Each figure below was compared at every run of its bench (for ``leak``, at the 30 samples of one corner).
+A change in the last printed digit is given where there is one.
+
+psrr
+----
+
+The deck now makes one AC sweep, the ripple run, with one operating point in place of two. The per-stage
+leak breakdown needs the signal sweep as well, so it moved to ``benches/leak.sp`` (see below). The deck
+also prints the differential ripple at the TIA, gain 1 and gain 2 outputs over the supply,
+``ripple_tia_db``, ``ripple_gain1_db`` and ``ripple_gain2_db``, each the highest value from 1 MHz to
+1 GHz. The option is ``noopiter``.
+
+=========================  ==============  =============  ===================  ==================  ====================  ===================
+Run                        CPU before (s)  CPU after (s)  psrr_db before (dB)  psrr_db after (dB)  psrr_freq_mhz before  psrr_freq_mhz after
+=========================  ==============  =============  ===================  ==================  ====================  ===================
+tt, 200 µA, sample 12      12.1            6.9            -31.12182            -31.12182           6.310                 6.310
+ss_hot, 200 µA, sample 26  9.6             5.2            -27.49448            -27.49448           4.467                 4.467
+=========================  ==============  =============  ===================  ==================  ====================  ===================
+
+``signoff sim signoff/funtia.toml psrr -j 2``: all 240 runs (four corners, 0 and 200 µA, 30 samples). The
+largest change of ``psrr_db`` is 0.00001 dB (ff_cold, 0 µA, sample 4), and ``psrr_freq_mhz`` is unchanged
+in every run. The ``psrr`` and ``psrr_stretch`` rows keep their worst values and places. The whole bench
+took 1,189 CPU seconds, ngspice and signoff together, or 5.0 s a run.
+
+leak
+----
+
+``benches/leak.sp`` is the former ``psrr`` deck without ``psrr_db``: the signal sweep from the photodiode,
+then the ripple sweep, and the four ``leak_*_db`` figures as before, with ``noopiter``. It needs a bench
+entry in ``signoff/funtia.toml`` (``name = "leak"``, ``deck = "benches/leak.sp"``). No row uses it, so
+``signoff run`` leaves it out. For this test it was run from a configuration in ``build/`` that includes
+``signoff/funtia.toml`` and adds that entry:
+``signoff sim CONFIG leak --corner ss_hot --at iavg=0.0002 --samples 30 -j 2``. Over the 30 samples, the
+largest change of any ``leak_*_db`` figure against the former ``psrr`` runs is 0.00001 dB. For sample 26,
+the worst ``psrr`` run:
+
+==============  ===========  ==========
+Figure          Before (dB)  After (dB)
+==============  ===========  ==========
+leak_tia_db     -27.73102    -27.73102
+leak_gain1_db   -37.24048    -37.24048
+leak_gain2_db   -53.72602    -53.72602
+leak_outbuf_db  -62.37699    -62.37699
+==============  ===========  ==========
+
+The 30 runs took 199 CPU seconds, or 6.6 s a run.
+
+prbs
+----
+
+The run length stays at 104.5 ns (two PRBS-7 periods and the latency scan, as ``benches/measure.py``
+checks). The largest time step went from 10 ps to 15 ps, and the deck adds ``noopiter`` and KLU. The 5 ps
+step argument and the saved nodes are unchanged.
+
+===============  ==============  =============  ====================  ==============  =============  =================  ================  ===============  ==============
+Run              CPU before (s)  CPU after (s)  errors before, after  eye_pct before  eye_pct after  latency_ps before  latency_ps after  power_mw before  power_mw after
+===============  ==============  =============  ====================  ==============  =============  =================  ================  ===============  ==============
+tt, 100 µA       423.2           289.9          0, 0                  96.94           96.74          68                 68                11.594           11.594
+ss_cold, 200 µA  426.5           298.4          0, 0                  93.37           93.13          298                300               2.92711          2.92712
+===============  ==============  =============  ====================  ==============  =============  =================  ================  ===============  ==============
+
+The other runs of the bench, not timed (``errors`` 0 and ``power_mw`` the same in each):
+
+===============  ==============  =============  =================  ================
+Run              eye_pct before  eye_pct after  latency_ps before  latency_ps after
+===============  ==============  =============  =================  ================
+tt, 0 µA         97.40           97.41          74                 74
+tt, 200 µA       96.18           95.70          62                 64
+ss_cold, 0 µA    93.59           93.50          312                312
+ss_hot, 0 µA     98.85           98.90          230                230
+ss_hot, 200 µA   98.69           98.85          222                222
+ff_cold, 0 µA    99.31           99.19          20                 22
+ff_cold, 200 µA  99.27           99.27          232                10
+===============  ==============  =============  =================  ================
+
+``signoff sim signoff/funtia.toml prbs -j 2``: all 9 runs. ``errors`` stays 0 and ``power_mw`` moves by at
+most 0.00001 mW. ``latency_ps`` moves by one step of the 2 ps phase scan or not at all, except at ff_cold
+with 200 µA. There the eye has two maxima 222 ps apart that differ by less than 0.1 points: before,
+99.27 % at 232 ps and 99.03 % at 10 ps; after, 99.18 % at 232 ps and 99.27 % at 10 ps. The best phase
+moves from one to the other. The whole bench took 1,777 CPU seconds, or 197 s a run.
+
+The eye, in percent, moves by up to 0.49 points (tt, 200 µA). That is more than its printed precision, but
+it is the size of the time-step error itself. Runs with a 5 ps largest step give a reference for each
+step:
+
+===============  ============  =======  =================  ===========  ==========
+Run              Largest step  eye_pct  Newton iterations  Time points  latency_ps
+===============  ============  =======  =================  ===========  ==========
+tt, 100 µA       5 ps          96.825   50,047             21,676       66
+tt, 100 µA       10 ps         96.940   27,985             11,226       68
+tt, 100 µA       15 ps         96.737   19,764             7,684        68
+tt, 100 µA       20 ps         96.510   15,187             5,867        70
+tt, 100 µA       40 ps         94.793   9,196              3,393        76
+tt, 200 µA       5 ps          96.166                                   62
+tt, 200 µA       10 ps         96.183                                   62
+tt, 200 µA       15 ps         95.697                                   64
+ss_cold, 200 µA  5 ps          93.484   53,636             21,676       298
+ss_cold, 200 µA  10 ps         93.366                                   298
+ss_cold, 200 µA  15 ps         93.127   20,882             7,684        300
+ss_hot, 200 µA   5 ps          98.773                                   220
+ss_hot, 200 µA   10 ps         98.688                                   222
+ss_hot, 200 µA   15 ps         98.850                                   222
+===============  ============  =======  =================  ===========  ==========
+
+Against the 5 ps runs, the eye at 10 ps is off by up to 0.12 points and at 15 ps by up to 0.47, and the
+waveform error grows with the square of the step. At tt and 100 µA its largest value at the run's own time
+points in the second period is 0.10 mV at 10 ps, 0.45 mV at 20 ps and 1.39 mV at 40 ps, of a 28 mV swing.
+By that square law, a 20 ps step would put the eye at tt and 200 µA about 0.9 points off, so 15 ps is the
+coarsest step tried that keeps every eye within half a point. The lowest eye, 93.13 % at ss_cold, is still
+33 points above the 60 % row, and the step cuts the Newton iterations by 29 %. With a 40 ps step,
+``.option trtol=1``, ``chgtol=1e-15`` or ``newtrunc`` kept the same 3,393 time points, because the local
+truncation error does not limit the step here. ``chgtol=1e-16`` let it limit the step (4,469 points and
+676 rejected), but the eye was still 1.0 points low, at more CPU time than a 20 ps step.
+
+startup
+-------
+
+The run stays 40 µs long with the same 1 µs supply ramp. The largest time step went from 5 ns to 20 ns,
+and the deck adds KLU. ``noopiter`` changes nothing in this deck: its operating point at 0 V supply
+converges at once.
+
+==============  ==============  =============  ================  ===============  ===================  ==================
+Run             CPU before (s)  CPU after (s)  settle_us before  settle_us after  settle_g2_us before  settle_g2_us after
+==============  ==============  =============  ================  ===============  ===================  ==================
+tt, 200 µA      255.6           81.3           6.55637           6.55661          5.59368              5.59380
+ss_hot, 200 µA  229.7           71.9           9.21332           9.21351          9.49257              9.49269
+==============  ==============  =============  ================  ===============  ===================  ==================
+
+``signoff sim signoff/funtia.toml startup -j 2``: all 8 runs. The largest change is 0.69 ns in
+``settle_us`` (ss_cold, 200 µA) and 0.51 ns in ``settle_g2_us`` (ff_cold, 200 µA). Both are under the
+printed precision of 1 ns. At 0 µA both figures stay 0, because the outputs never leave the 20 mV band
+after the ramp (at most 0.5 mV for ``vdiff`` and 0.7 mV for ``vg2``, before and after). At ss_hot with
+200 µA, a 50 ns step moved ``settle_us`` by 1.75 ns, so 20 ns is the coarsest step tried that keeps the
+figures within 1 ns. The whole bench took 396 CPU seconds, or 50 s a run.
+
+stb
+---
+
+The deck adds ``noopiter`` and keeps its nine AC analyses at 40 points a decade. At 20 points a decade the
+load 2 phase at ff_cold moved by 0.015 degrees, and the CPU time fell by only about 1.5 s of 16 s, so the
+sweeps stay as they were.
+
+=============  ==============  =============  ==========  ===========  ===========  ========  ========
+Run            CPU before (s)  CPU after (s)  tia_pm_deg  post_pm_deg  loop_pm_deg  cm_gain1  cm_gain2
+=============  ==============  =============  ==========  ===========  ===========  ========  ========
+tt, 200 µA     53.8            36.7           65.9864     52.7347      88.6238      0.395647  0.462378
+ss_cold, 0 µA  37.2            26.2           64.0982     60.4258      87.2472      0.441112  0.441705
+ff_cold, 0 µA  49.1            39.3           68.179      57.9687      87.0285      0.41313   0.452746
+=============  ==============  =============  ==========  ===========  ===========  ========  ========
+
+``signoff sim signoff/funtia.toml stb -j 1``: all 8 runs. Every phase and margin is the same to the last
+printed digit, and the common-mode gains differ by at most 1e-10. The figures above hold before and after.
+Tian's loop gain needs its two injections at the same operating point, and ngspice computes that point
+again for every AC analysis (``noopac`` applies only to linear circuits), so the nine operating points
+remain. The Newton iterations of the three runs fell from 7,218 to 4,518.
+
+ac
+--
+
+The deck adds ``noopiter`` and keeps its sweep of 40 points a decade from 1 kHz to 30 GHz.
+
+=============  ==============  =============  ========  =======  =========  ==========
+Run            CPU before (s)  CPU after (s)  zt_dbohm  bw_ghz   f_low_khz  zt_peak_db
+=============  ==============  =============  ========  =======  =========  ==========
+tt, 100 µA     9.8             8.2            59.836    2.69497  151.146    1.5475
+ss_cold, 0 µA  9.2             8.6            61.0153   1.49311  176.812    1.26386
+=============  ==============  =============  ========  =======  =========  ==========
+
+``signoff sim signoff/funtia.toml ac -j 1``: all 12 runs, each figure the same as before to the printed
+digit. The figures above hold before and after. The Newton iterations fell from 297 to 197 at tt and from
+388 to 288 at ss_cold.
+
+noise
+-----
+
+The deck no longer runs a separate ``op`` for the shot-noise line. It prints ``pd_shot_uarms`` from the
+photodiode source's own current, ``@ipd[dc]``, with the same formula, so the ``.noise`` analysis's
+operating point is the only one. The deck adds ``noopiter``, and no KLU.
+
+==============  ==============  =============  ================  ===============  ===========================
+Run             CPU before (s)  CPU after (s)  irn_uarms before  irn_uarms after  pd_shot_uarms before, after
+==============  ==============  =============  ================  ===============  ===========================
+tt, 200 µA      18.8            8.1            0.5962676560      0.5962676562     0.3347959123
+ss_hot, 200 µA  9.9             5.5            0.7522354872      0.7522354874     0.3347959123
+==============  ==============  =============  ================  ===============  ===========================
+
+``signoff sim signoff/funtia.toml noise -j 1``: all 4 runs. ``irn_uarms`` differs by at most 6e-10 uA and
+``pd_shot_uarms`` not at all.
+
+Whole run
+---------
+
+The landed costs of the unchanged decks in one whole run, with eight jobs at once on eight cores, were
+about 3,900 CPU seconds for ``psrr``, 4,250 for ``prbs``, 1,600 for ``startup`` and 1,100 for ``stb``,
+``ac``, ``noise``, ``model`` and ``eye`` together. In the paired runs above, a run now takes about 0.55 of
+its former time in ``psrr``, 0.7 in ``prbs``, 0.3 in ``startup``, 0.45 to 0.55 in ``noise``, 0.7 to 0.8 in
+``stb`` and 0.85 to 0.95 in ``ac``. At the load of that whole run this gives about 2,150 s for ``psrr``,
+3,000 s for ``prbs`` and 500 s for ``startup``, and under 950 s for the last group, or about 6,600 s in
+place of 10,850 s. With two jobs on this machine the benches took less: 1,189 s for ``psrr``, 1,777 s for
+``prbs`` and 396 s for ``startup`` (``/usr/bin/time`` around each ``signoff sim ... -j 2``, ngspice and
+signoff together). These are estimates from single benches; the whole run itself was not repeated.
+
+A 20 ps step in ``prbs`` would cut its Newton iterations by 46 % in place of 29 %. At tt and 100 µA it
+moved the eye by 0.43 points against the 10 ps run, and by the square law it would move it by about 0.9
+points at tt and 200 µA. That choice is left open.
