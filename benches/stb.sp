@@ -132,7 +132,9 @@ if ac3.load1_phase < 999
     if ac5.load2_pm_deg < post_pm_deg
       let post_pm_deg = ac5.load2_pm_deg
     end
-    print ac3.load1_pm_deg ac5.load2_pm_deg post_pm_deg
+    print ac3.load1_pm_deg
+    print ac5.load2_pm_deg
+    print post_pm_deg
   end
 end
 if ac7.loop_phase < 999
