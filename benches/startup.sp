@@ -7,7 +7,6 @@ ipd vpd pdx dc {iavg}
 
 .control
 set num_threads=1
-option klu
 save outp outn xdut.xchannel.g2p xdut.xchannel.g2n
 tran 2n 40u 0 20n
 let vdiff = v(outp) - v(outn)
