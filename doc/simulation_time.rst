@@ -1,10 +1,44 @@
 Simulation time
 ===============
 
+A whole ``.ci/run`` must finish within CI's limit of 120 minutes on a machine that may have only 2 cores,
+so its processes may sum to at most about 160 CPU-minutes. ``.ci/run`` prints the CPU time of every process
+that it waited for at its end. Each testbench of the channel has a budget below, taken from its measured
+time with about 15 % of room. The measured times are the wall times of each run folder of a whole
+``signoff run signoff/funtia.toml`` with eight runs at once on eight cores, which stands for the CPU time of
+the run, summed over the bench. Landed is the run of commit 3f8d72b, before the decks of this page. Now is
+the run inside ``.ci/run`` on a clean clone of commit 5aa0df1, with these decks, the present centring and
+gain 2's wiring load.
+
+==========  =====  ==============  ===========  ===========
+Testbench   Runs   Landed (CPU s)  Now (CPU s)  Budget (s)
+==========  =====  ==============  ===========  ===========
+prbs        9      3,852           2,077        2,400
+psrr        240    2,401           1,477        1,700
+offset      120    1,588           1,375        1,600
+startup     8      1,515           440          520
+model       4      364             318          400
+eye         4      294             308          360
+stb         8      227             185          220
+ac          12     102             75           90
+noise       4      50              24           40
+==========  =====  ==============  ===========  ===========
+
+The budgets sum to 7,330 s. The whole landed ``signoff run signoff/funtia.toml`` used 175.8 CPU-minutes
+(``time`` around it). ``.ci/run`` on the clean clone of 5aa0df1 took 18.5 minutes on eight cores and printed
+7,540 CPU-seconds (125.7 CPU-minutes) for everything it ran: the builds, the measurement tests, the core's
+configuration and the channel's with its planted faults. The runs above make 6,279 s of it, and the rest,
+about 1,260 s, is the faults, the core and the tests. With every bench at its budget the whole run stays
+under 145 CPU-minutes, so a configuration that comes later must first make these decks cheaper.
+
+Deck changes
+------------
+
 The CPU time of a testbench is the user time of one ngspice process on one sign-off run folder, from
 ``/usr/bin/time -f %U ngspice -b run.sp`` with signoff's ``.spiceinit`` beside the deck. The run folder
 before a change is the one that ``signoff run signoff/funtia.toml`` wrote for commit 3f8d72b, and the one
-after is the one that ``signoff sim signoff/funtia.toml BENCH -j 2`` wrote for this commit. Both hold the
+after is the one that ``signoff sim signoff/funtia.toml BENCH -j 2`` wrote with the decks of commit 6562ca5
+on the same circuits. Both hold the
 same ``cells.spice``, with the core extracted from its layout. Each pair ran side by side, one process
 each, on an 8-core machine that other simulations shared. A time can therefore vary by about 20 % from one
 repeat to the next. The short decks were repeated three times, and the tables give the median. ngspice's
@@ -12,8 +46,8 @@ repeat to the next. The short decks were repeated three times, and the tables gi
 every run is ngspice reading and expanding the netlist (the kit's device subcircuits with their
 parameters), and no deck option changes that part.
 
-The whole ``signoff run`` was not repeated, and neither were ``.ci/run``, the planted faults, the
-``offset``, ``model`` and ``eye`` benches, or ``make eye`` as a whole. Its transistor run, the ``prbs``
+These paired runs compare the decks on the circuits of 3f8d72b. The ``model`` and ``eye`` benches and
+``make eye`` as a whole were not rerun for them. The transistor run of ``make eye``, the ``prbs``
 deck at tt and 100 µA with 50 mV of 100 MHz supply ripple, was repeated with both steps: the eye is
 87.39 % with 10 ps, as ``runs/eye_compare.csv`` records, and 87.31 % with 15 ps
 (``signoff sim signoff/funtia.toml prbs --corner tt --samples 0 --at iavg=0.0001 --at ripple=0.05 -j 1``).
@@ -35,7 +69,10 @@ stepping took 9,257 iterations with KLU and 5,382 with the default solver. KLU t
 runs and the same number in the other two. In three ``stb`` runs the totals were 4,419 with KLU and 4,518
 without. ``psrr``, ``ac``, ``stb`` and ``noise`` therefore keep the default solver, and ``noise`` must
 keep it anyway, since KLU breaks ``.noise``. In the two transients the iterations are the same with either
-solver, and KLU factors in less than half the time. ``prbs`` and ``startup`` use it.
+solver, and KLU factors in less than half the time, so ``prbs`` uses it. ``startup`` used it too until a
+whole run showed that its operating point at 0 V of supply, ss_cold with 200 uA, fails under KLU and
+falls back to a transient one, which moved ``settle_us`` from 5.40 us to 6.93 us. It keeps the default
+solver.
 
 Each figure below was compared at every run of its bench (for ``leak``, at the 30 samples of one corner).
 A change in the last printed digit is given where there is one.
@@ -151,12 +188,37 @@ coarsest step tried that keeps every eye within half a point. The lowest eye, 93
 truncation error does not limit the step here. ``chgtol=1e-16`` let it limit the step (4,469 points and
 676 rejected), but the eye was still 1.0 points low, at more CPU time than a 20 ps step.
 
+A 20 ps step in ``prbs`` would cut its Newton iterations by 46 % in place of 29 %. At tt and 100 µA it
+moved the eye by 0.43 points against the 10 ps run, and by the square law it would move it by about 0.9
+points at tt and 200 µA. It was not taken,
+because a step that moves the eye by most of a point is coarser than the eye measurement needs.
+
+offset
+------
+
+The deck keeps its sweep of five photocurrents and its two AC analyses at 1 mHz for the OTA gain, each with
+its own operating point, and adds ``noopiter``. It also saves the vds - vdsat and drain current of every tail,
+steering and centring unit for the project's rows on the steering stack. KLU made its operating points
+slower, 40 s against 13 s at ff_cold, so the deck keeps the default solver. The run folders are those of
+commit 60bb661, run again without the option.
+
+=================  ===============  ============  ============================================
+Run                CPU without (s)  CPU with (s)  Figures, the same without and with
+=================  ===============  ============  ============================================
+tt, sample 1       13.4             9.1           ota_gain 1023.726
+ss_hot, sample 14  12.4             10.3          offset_mv 5.0566, ota_gain 443.249
+ss_hot, sample 11  13.5             9.6           ota_gain 423.586, steer_margin_v 0.0087680
+=================  ===============  ============  ============================================
+
+Every other printed figure agrees to eight digits. The offset bench was not run with the landed deck on the
+present circuits, because the landed deck does not print the stack figures.
+
 startup
 -------
 
-The run stays 40 µs long with the same 1 µs supply ramp. The largest time step went from 5 ns to 20 ns,
-and the deck adds KLU. ``noopiter`` changes nothing in this deck: its operating point at 0 V supply
-converges at once.
+The run stays 40 µs long with the same 1 µs supply ramp. The largest time step went from 5 ns to 20 ns.
+``noopiter`` changes nothing in this deck. The table's runs were made with KLU, which the deck no longer
+uses. Without it the runs take about 55 s each at the load of a whole run.
 
 ==============  ==============  =============  ================  ===============  ===================  ==================
 Run             CPU before (s)  CPU after (s)  settle_us before  settle_us after  settle_g2_us before  settle_g2_us after
@@ -225,20 +287,3 @@ ss_hot, 200 µA  9.9             5.5            0.7522354872      0.7522354874  
 
 ``signoff sim signoff/funtia.toml noise -j 1``: all 4 runs. ``irn_uarms`` differs by at most 6e-10 uA and
 ``pd_shot_uarms`` not at all.
-
-Whole run
----------
-
-The landed costs of the unchanged decks in one whole run, with eight jobs at once on eight cores, were
-about 3,900 CPU seconds for ``psrr``, 4,250 for ``prbs``, 1,600 for ``startup`` and 1,100 for ``stb``,
-``ac``, ``noise``, ``model`` and ``eye`` together. In the paired runs above, a run now takes about 0.55 of
-its former time in ``psrr``, 0.7 in ``prbs``, 0.3 in ``startup``, 0.45 to 0.55 in ``noise``, 0.7 to 0.8 in
-``stb`` and 0.85 to 0.95 in ``ac``. At the load of that whole run this gives about 2,150 s for ``psrr``,
-3,000 s for ``prbs`` and 500 s for ``startup``, and under 950 s for the last group, or about 6,600 s in
-place of 10,850 s. With two jobs on this machine the benches took less: 1,189 s for ``psrr``, 1,777 s for
-``prbs`` and 396 s for ``startup`` (``/usr/bin/time`` around each ``signoff sim ... -j 2``, ngspice and
-signoff together). These are estimates from single benches; the whole run itself was not repeated.
-
-A 20 ps step in ``prbs`` would cut its Newton iterations by 46 % in place of 29 %. At tt and 100 µA it
-moved the eye by 0.43 points against the 10 ps run, and by the square law it would move it by about 0.9
-points at tt and 200 µA. That choice is left open.

@@ -595,7 +595,7 @@ centring    reference diode  2.5/1             2      pref, one tail unit of cur
 centring    reference rppd   rppd 1/40         1      five times the centring resistance
 centring    pref decoupling  cap_cmim 20 x 20  1      holds pref to vss above about 20 MHz
 centring    tail replica     2/1               1      one tail unit on nbias
-centring    replica steering 3/0.25            1      on gref, puts the replica drain at the tail node
+centring    steer replica    3/0.25            1      on gref, puts the replica drain at the tail node
 centring    replica rppd     rppd 1/7.5        1      the degeneration drop at one tail unit
 steering    pair             3/0.25            8 + 8  unchanged from the first cut
 steering    degeneration     rppd 1/1          1 + 1  unchanged
