@@ -10,14 +10,14 @@ cpd vpd pdx 200f
 rpd pdx pdin 50
 ipd vpd pdx dc 0 ac 1
 
-xdut vdd 0 vpd vnw pdin dmin pdin dmin tp tn lf1 lf1 g1p g1n core
+xdut vdd 0 vpd vnw pdin dmin pdin dmin tp tn lf1 lf1 g1p g1n vnwt vpw vddt core
 
 * well bias as in the channel
 ibias vdd ibias 20u
-xbias vdd 0 ibias pbias fbias sref vnw bias
+xbias vdd 0 ibias pbias fbias sref vnw vddt vnwt vpw bias
 
 * next stage and wires
-xnext vdd 0 vnw g1p g1n g2p g2n lf2 lf2 lgn2 gain
+xnext vdd 0 vnw g1p g1n g2p g2n lf2 lf2 lgn2 vpw gain
 cpdin pdin 0 10f
 cdmin dmin 0 10f
 ctp tp 0 5f

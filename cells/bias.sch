@@ -21,6 +21,9 @@ C {opin.sym} -700 -280 0 0 {name=p4 lab=pbias}
 C {opin.sym} -700 -240 0 0 {name=p5 lab=fbias}
 C {opin.sym} -700 -200 0 0 {name=p6 lab=sref}
 C {opin.sym} -700 -160 0 0 {name=p7 lab=vnw}
+C {ipin.sym} -700 -120 0 0 {name=p8 lab=vddt}
+C {opin.sym} -700 -80 0 0 {name=p9 lab=vnwt}
+C {opin.sym} -700 -40 0 0 {name=p10 lab=vpw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=dn l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l1 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 270 0 1 {name=l2 sig_type=std_logic lab=nbias}
@@ -77,3 +80,35 @@ C {lab_pin.sym} -20 600 0 0 {name=l41 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 570 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 630 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {tia well bias, first cut: vddt less the vsg of a pmos diode} 2460 -160 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=tp l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2480 0 0 0 {name=l100 sig_type=std_logic lab=vnwt}
+C {lab_pin.sym} 2520 -30 0 1 {name=l101 sig_type=std_logic lab=vddt}
+C {lab_pin.sym} 2520 30 0 1 {name=l102 sig_type=std_logic lab=vnwt}
+C {lab_pin.sym} 2520 0 0 1 {name=l103 sig_type=std_logic lab=vddt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 300 0 0 {name=tn l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 300 0 0 {name=l110 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2520 270 0 1 {name=l111 sig_type=std_logic lab=vnwt}
+C {lab_pin.sym} 2520 330 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 300 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=ct l=10u w=10u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 300 0 0 {name=l120 sig_type=std_logic lab=vnwt}
+C {lab_pin.sym} 2820 270 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 330 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 300 0 1 {name=l123 sig_type=std_logic lab=vss}
+T {p-well bias, first cut: vgs of a long nmos diode} 3160 -160 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=pp l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 0 0 0 {name=l130 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3220 -30 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3220 30 0 1 {name=l132 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 3220 0 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=pd l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 300 0 0 {name=l140 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 3220 270 0 1 {name=l141 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 3220 330 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 300 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 300 0 0 {name=cp l=10u w=10u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3480 300 0 0 {name=l150 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 3520 270 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 330 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 300 0 1 {name=l153 sig_type=std_logic lab=vss}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -120 100 120 {}
+B 4 -100 -120 100 160 {}
 B 5 -62.5 -142.5 -57.5 -137.5 {name=vdd dir=inout sim_pinnumber=1}
 B 5 -22.5 -142.5 -17.5 -137.5 {name=vss dir=inout sim_pinnumber=2}
 B 5 17.5 -142.5 22.5 -137.5 {name=vpd dir=inout sim_pinnumber=3}
@@ -22,6 +22,9 @@ B 5 117.5 -2.5 122.5 2.5 {name=lf1 dir=out sim_pinnumber=11}
 B 5 -122.5 77.5 -117.5 82.5 {name=lg1 dir=in sim_pinnumber=12}
 B 5 117.5 37.5 122.5 42.5 {name=g1p dir=out sim_pinnumber=13}
 B 5 117.5 77.5 122.5 82.5 {name=g1n dir=out sim_pinnumber=14}
+B 5 -122.5 97.5 -117.5 102.5 {name=vnwt dir=inout sim_pinnumber=15}
+B 5 -122.5 117.5 -117.5 122.5 {name=vpw dir=inout sim_pinnumber=16}
+B 5 -122.5 137.5 -117.5 142.5 {name=vddt dir=out sim_pinnumber=17}
 L 4 -60 -140 -60 -120 {}
 T {vdd} -68 -115 0 0 0.2 0.2 {}
 L 4 -20 -140 -20 -120 {}
@@ -50,5 +53,11 @@ L 4 100 40 120 40 {}
 T {g1p} 95 34 0 1 0.2 0.2 {}
 L 4 100 80 120 80 {}
 T {g1n} 95 74 0 1 0.2 0.2 {}
-T {@symname} -95 125 0 0 0.3 0.3 {}
+L 4 -120 100 -100 100 {}
+T {vnwt} -95 94 0 0 0.2 0.2 {}
+L 4 -120 120 -100 120 {}
+T {vpw} -95 114 0 0 0.2 0.2 {}
+L 4 -120 140 -100 140 {}
+T {vddt} -95 134 0 0 0.2 0.2 {}
+T {@symname} -95 165 0 0 0.3 0.3 {}
 T {@name} -95 -165 0 0 0.3 0.3 {}

@@ -8,11 +8,11 @@ xchannel vdd vss vpd pdin ibias outp outn pdin lg1 lg1 lg2 lg2 integ integ funti
 * at these pairs: tiap against pdin, lg1 against lf1 and lg2 against lf2 (the p-half load
 * of each gain stage), steer against integ.
 .subckt funtia_open vdd vss vpd pdin ibias outp outn tiap lf1 lg1 lf2 lg2 integ steer
-xcore vdd vss vpd vnw pdin dmin tiap dmin tp tn lf1 lg1 g1p g1n core
-xgain vdd vss vnw g1p g1n g2p g2n lf2 lg2 lgn2 gain
+xcore vdd vss vpd vnw pdin dmin tiap dmin tp tn lf1 lg1 g1p g1n vnwt vpw vddt core
+xgain vdd vss vnw g1p g1n g2p g2n lf2 lg2 lgn2 vpw gain
 xloop vdd vss pdin dmin g2p g2n integ steer ibias sref dcloop
 xout vdd vss g2n g2p outp outn ibias fbias outbuf
-xbias vdd vss ibias pbias fbias sref vnw bias
+xbias vdd vss ibias pbias fbias sref vnw vddt vnwt vpw bias
 
 * estimated wire loads
 cpdin pdin vss 10f

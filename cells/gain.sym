@@ -18,6 +18,7 @@ B 5 117.5 -2.5 122.5 2.5 {name=outn dir=out sim_pinnumber=7}
 B 5 117.5 37.5 122.5 42.5 {name=lf dir=out sim_pinnumber=8}
 B 5 -122.5 37.5 -117.5 42.5 {name=lg dir=in sim_pinnumber=9}
 B 5 117.5 57.5 122.5 62.5 {name=lgn dir=out sim_pinnumber=10}
+B 5 -122.5 57.5 -117.5 62.5 {name=vpw dir=inout sim_pinnumber=11}
 L 4 -60 -100 -60 -80 {}
 T {vdd} -68 -75 0 0 0.2 0.2 {}
 L 4 -20 -100 -20 -80 {}
@@ -38,5 +39,7 @@ L 4 -120 40 -100 40 {}
 T {lg} -95 34 0 0 0.2 0.2 {}
 L 4 100 60 120 60 {}
 T {lgn} 95 54 0 1 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+T {vpw} -95 54 0 0 0.2 0.2 {}
 T {@symname} -95 85 0 0 0.3 0.3 {}
 T {@name} -95 -125 0 0 0.3 0.3 {}
