@@ -17,7 +17,7 @@ KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/gds/core.gds
 EXTRACTED_BENCHES := ac noise psrr
 
-.PHONY: all environment deps typ corners crossed test pytest signoff core model eye datasheet clean
+.PHONY: all environment deps typ corners crossed test pytest signoff core isolation model eye datasheet clean
 
 all: netlists
 
@@ -66,6 +66,14 @@ signoff: environment deps netlists $(CORE_GDS)
 
 $(CORE_GDS): layout/core.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/core.py
+
+# Magic reads every p-well over nBuLay as isolated, so the kit's KLayout LVS (one thread) extracts the
+# drawn core again and every isolated nmos body must stand apart from the substrate
+ISOLATION_DIR := build/isolation/core
+isolation: $(CORE_GDS)
+	rm -rf $(ISOLATION_DIR)
+	$(PYTHON) $(KLAYOUT_TECH)/tech/lvs/run_lvs.py --layout=$(CORE_GDS) --topcell=core --net_only --run_dir=$(ISOLATION_DIR)
+	$(PYTHON) layout/isolation.py $(ISOLATION_DIR)/core_extracted.cir
 
 doc/core_layout.png: $(CORE_GDS) layout/png.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/png.py

@@ -3,13 +3,15 @@ Core layout
 
 The core cell holds both TIAs with their filtered rail vddt, the dummy branch and the first gain stage. It is
 drawn by ``layout/core.py``, a KLayout script that places the kit's SG13_dev PCells one at a time and joins
-them with explicit wires. The script writes ``build/gds/core.gds``, and ``layout/png.py`` draws the picture
-below from it. ``make core`` builds the GDS and runs ``signoff run signoff/core.toml``.
+them with explicit wires. The script writes ``build/gds/core.gds`` and the well sizes in
+``build/gds/core_wells.csv``, and ``layout/png.py`` draws the picture below from the GDS. ``make core`` builds
+the GDS and runs ``signoff run signoff/core.toml``.
 
 .. image:: core_layout.png
 
-The drawn cell measures 145.1 um by 133.0 um (19,297 um2), inside the 150 um by 150 um that the
-architecture allows for the core. The rail capacitors take the lower half of the cell.
+The drawn cell measures 145.1 um by 137.2 um (19,906 um2), inside the 150 um by 150 um that the
+architecture allows for the core. The rail capacitors take the lower half of the cell. The nMOS of both TIAs
+and of the gain stage sit in two isolated p-wells on vpw, and the picture leaves out nBuLay.
 
 Floorplan
 ---------
@@ -26,28 +28,35 @@ are stacked in one block, listed here from the bottom.
    * - rail bank
      - 36 nMOS gate capacitors of 10 um by 10 um (2 fingers), 9 rows of 4 between vss rails, gates on vddt
        tracks
+   * - ring rail
+     - lower side of the TIA island ring, ntap1 every 3 um on vddt
    * - vss rail
-     - Metal1, ptap1 every 3 um
+     - Metal1 on vss for the TIA nMOS sources, with a line of ptap1 on vpw below it
    * - gap
      - source stripes down to the vss rail
    * - TIA nMOS row
      - 24 units of 3 um by 0.25 um (2 fingers) and two dummies, tp and tn drain tracks over it
    * - TIA gates
-     - tiap and tian
+     - tiap and tian over the upper side of the island ring
    * - TIA pMOS row
-     - 24 units of 4.5 um by 0.18 um (3 fingers) and two dummies, sources on vddt, drain tracks over it
+     - 24 units of 4.5 um by 0.18 um (3 fingers) and two dummies in their own n-well, sources on vddt, drain
+       tracks over it
    * - gap
      - source stripes up to the vddt rail
-   * - vddt, vnw and vdd rails
-     - Metal1, ntap1 every 3 um on vnw only
+   * - vddt rail
+     - Metal1 on vddt, with a line of ntap1 on vnwt above it
+   * - well break
+     - 3.7 um between the vnwt and vnw taps
+   * - vdd rail
+     - a line of ntap1 on vnw, with Metal1 on vdd above it
    * - gain block a
      - gap, pMOS row, gate channel, nMOS row and gap, 54 units, three dummies
    * - vss rail
-     - Metal1, ptap1 every 3 um
+     - Metal1 on vss for each nMOS row, with a line of ptap1 on vpw between them
    * - gain block b
      - gap, nMOS row, gate channel, pMOS row and gap, 52 units, two dummies
-   * - vdd and vnw rails
-     - Metal1, ntap1 on vnw
+   * - vdd rail
+     - Metal1 on vdd, with a line of ntap1 on vnw above it
    * - shunt banks
      - 8 nMOS of 3 um by 0.13 um and the load-gate rppd for each half, at the two upper corners
 
@@ -66,8 +75,7 @@ The two drain tracks of a row lie 1.45 um apart, one 0.85 um beyond the edge of 
 rail side and one 0.6 um inside it. Each row carries both halves (tp and tn in the TIA, g1p and g1n in
 the gain stage), and the halves change places at the array centre so that each half sees the rail for
 half the row. The first net of the pair steps across on Metal4 at x = 0, and the second bridges over it
-on Metal5 between x = -0.55 um and 0.55 um, where no drain lands. The TIA pMOS row and the pMOS row of block a share one n-well over the three
-rails, and block b has its own n-well that reaches over the top vnw rail. Both wells are tied to vnw only.
+on Metal5 between x = -0.55 um and 0.55 um, where no drain lands.
 
 Vertical Metal3 spines outside the arrays join the tracks of one net across the stack. The photodiode half
 has its spines on the left (tp, g1p, lg1) and the dummy half has them mirrored on the right (tn, g1n, lgn1),
@@ -81,13 +89,13 @@ Metal4 straps, placed mirrored about the centre:
      - Joins
      - Positions (fraction of the half width)
    * - vddt
-     - vddt rail and the nine vddt tracks of the rail bank
+     - vddt rail, the ring rail of the TIA island and the nine vddt tracks of the rail bank
      - 0.15, 0.45 and 0.75
    * - vdd
      - both vdd rails
      - 0.25 and 0.65
    * - vnw
-     - both vnw rails
+     - both lines of vnw taps
      - 0.35 and 0.85
 
 The eight rppd of 2 um by 1 um that feed vddt stand four on each side of the stack, level with the rails,
@@ -97,6 +105,98 @@ six Metal4 straps carry vddt straight down to its nine gate tracks.
 The feedback resistors hang from the lower ends of the tp and tn spines, so pdin and dmin leave the cell at
 the lower corners of the stack by the same route. The dummy branch continues the dmin route downwards
 beside the rail bank.
+
+Isolated p-wells
+----------------
+
+The nMOS rows of the TIA and of both gain blocks sit in two islands of isolated p-well on vpw, apart from
+the substrate (vss), so that vpw can bias their bodies forward. Each island is nBuLay under an unbroken
+NWell ring 1.5 um wide, tied to vddt, with the nBuLay flush with the outer edge of the ring. Every active
+area inside stands at least 0.4 um from the inner edge of the ring (nmosi.c), and the pMOS n-wells stand
+2.25 um beyond the outer edge of the ring (NBL.d).
+
+.. list-table:: Islands
+   :header-rows: 1
+
+   * - Island
+     - Rows
+     - Ring outline (um)
+     - Ring taps
+   * - TIA
+     - TIA nMOS
+     - 77.5 by 8.3
+     - ring rail below the row, on the vddt straps
+   * - gain
+     - nMOS rows of both gain blocks
+     - 103.3 by 11.0
+     - strips in both sides of the ring, joined to vddt down the array edges
+
+The ring of the TIA island has its lower side in a rail of its own, and its upper side crosses the TIA gate
+channel, which is stretched to 3.06 um for it. The ring of the gain island crosses both gate channels of the
+gain stage bare, beside the nMOS rows, where the channels already leave room. Its taps are strips along the
+two sides of the ring, broken where the vss rail of the island leaves, and each strip is tied at an empty
+slot of the gate channel at its end.
+
+A source rail inside an island carries vss on Metal1 beside each row, as outside, and a line of ptap1 on
+vpw of its own, clear of the drain tracks. The TIA rail holds the line below its vss part, and the rail
+of the gain stage holds it between the vss parts of its two rows. The pMOS source rails hold their well
+taps in the same way, vnwt above the vddt rail and vnw beside both vdd rails. vpw and vddt are joined down
+both array edges over the vss spines, on Metal4 and Metal5, and reach their landings beside the spines
+through short jogs, so neither crosses a signal track.
+
+The TIA pMOS sit in an n-well on vnwt, block a and block b in n-wells on vnw. ntap1 draws nBuLay 0.24 um
+around its active, so the vnwt and vnw taps stand 3.7 um apart (NBL.c). The isolation spacing makes the tp
+and tn spines 38.1 um and 45.8 um long.
+
+Extraction holds no well junction. The drawing script writes the size of every well to
+``build/gds/core_wells.csv``. The capacitances below come from the kit's isolbox diodes (``dpwdnw`` for a
+p-well against its ring and nBuLay, ``ddnwpsub`` for a ring or an n-well against the substrate) at the
+operating point of the core testbench at tt. The kit has no diode for an n-well without nBuLay, so the
+pMOS n-wells are estimated with ``ddnwpsub`` too.
+
+.. list-table:: Well junctions
+   :header-rows: 1
+
+   * - Junction
+     - Nets
+     - Area (um2)
+     - Perimeter (um)
+     - Capacitance at tt (fF)
+   * - TIA p-well
+     - vpw, vddt
+     - 392.4
+     - 159.5
+     - 362
+   * - TIA ring
+     - vddt, vss
+     - 640.6
+     - 171.5
+     - 90
+   * - gain p-well
+     - vpw, vddt
+     - 798.6
+     - 216.6
+     - 700
+   * - gain ring
+     - vddt, vss
+     - 1132.4
+     - 228.6
+     - 129
+   * - TIA n-well
+     - vnwt, vss
+     - 381.9
+     - 160.5
+     - 85
+   * - block a n-well
+     - vnw, vss
+     - 510.9
+     - 211.3
+     - 107
+   * - block b n-well
+     - vnw, vss
+     - 484.1
+     - 200.7
+     - 102
 
 Common-centroid arrangement
 ---------------------------
@@ -140,7 +240,7 @@ on the dmx rail and its bottom plate on both vpd tracks.
 Wiring capacitance
 ------------------
 
-The extraction holds 1,028 fF of wiring capacitance, 514 fF of which is vddt to vss in the rail bank and
+The extraction holds 1,158 fF of wiring capacitance, 518 fF of which is vddt to vss in the rail bank and
 adds to its 50 pF. The differential nets are listed below.
 
 .. list-table:: Extracted coupling of the differential nets (fF)
@@ -148,41 +248,42 @@ adds to its 50 pF. The differential nets are listed below.
 
    * - Net
      - Total
-     - to vss
-     - to vdd and vnw
+     - to vss and vpw
+     - to vdd, vnw and vnwt
      - to vddt
      - to the other half's output
      - to the largest other net
    * - tp
-     - 73.5
-     - 23.4
-     - 7.0
-     - 10.6
+     - 74.2
+     - 23.3
+     - 5.5
+     - 13.2
      - 8.4
      - 9.6 (lgn1)
    * - tn
-     - 74.0
+     - 74.7
      - 23.8
-     - 7.1
-     - 10.6
+     - 5.5
+     - 13.3
      - 8.4
      - 9.4 (lg1)
    * - g1p
-     - 112.9
-     - 37.2
-     - 29.8
-     -
+     - 114.1
+     - 37.8
+     - 28.3
+     - 2.3
      - 20.2
-     - 11.1 (lg1)
+     - 11.2 (lg1)
    * - g1n
-     - 113.6
-     - 36.5
-     - 29.9
-     -
+     - 114.8
+     - 37.1
+     - 28.4
+     - 2.2
      - 20.2
      - 16.5 (lgn1)
 
-The top level ties lg1 to lf1, and the two together carry 56.7 fF against 58.9 fF for lgn1.
+Wires over an island or a ring couple to vpw or vddt where they would couple to vss over the substrate.
+The top level ties lg1 to lf1, and the two together carry 57.0 fF against 59.1 fF for lgn1.
 
 Ports
 -----
@@ -195,9 +296,15 @@ Every port is labelled once on its metal in the top cell.
    * - Port
      - Layer
      - Place
-   * - vss, vdd, vnw
+   * - vss
      - Metal1
-     - middle vss rail, top vdd and vnw rails, at the centre
+     - lowest vss rail of the rail bank, at the centre
+   * - vdd, vddt
+     - Metal1
+     - top vdd rail and vddt rail, at the centre
+   * - vnw, vnwt, vpw
+     - Metal1
+     - top line of vnw taps, line of vnwt taps and line of vpw taps in the gain stage, at the centre
    * - vpd
      - Metal2
      - lower vpd track of the dummy capacitors
@@ -223,8 +330,9 @@ Verification
 ``signoff/core.toml`` holds the kit's DRC, netgen LVS, extraction of capacitance and one row, the TIA's
 differential bandwidth (tp - tn) from ``benches/core.sp``. That testbench drives the core through the
 channel's photodiode model (200 fF and 50 Ohm) with no photocurrent. It ties tiap to pdin, tian to dmin and
-lg1 to lf1 as the top level does, biases vnw from the bias cell with 20 uA, and loads g1p and g1n with the
-gain cell itself. The limit of 1.39 GHz is 0.8 of the schematic's worst corner (1.74 GHz at ss_cold).
+lg1 to lf1 as the top level does, biases vnw, vnwt and vpw from the bias cell with 20 uA, and loads g1p
+and g1n with the gain cell itself. The limit of 1.39 GHz is 0.8 of the schematic's worst corner before the
+body bias (1.74 GHz at ss_cold).
 
 The layout draws the dummy branch with nMOS capacitors and no n-well junction, and the results below were
 run against the schematic of that dummy. LVS stops on any earlier schematic that still holds the isolbox
@@ -242,7 +350,7 @@ Xjd, because no extraction can match it.
    * - pex
      - pass
    * - tia_bw
-     - pass, 1.720 GHz worst (ss_cold)
+     - pass, 1.872 GHz worst (ss_hot)
    * - faults
      - pass, rd_against_rfn caught by drc
    * - verdict
@@ -257,29 +365,58 @@ Xjd, because no extraction can match it.
      - Change
      - Transimpedance (dBOhm)
    * - tt
-     - 2.277
-     - 2.263
-     - -0.6 %
-     - 59.5
+     - 2.401
+     - 2.412
+     - +0.5 %
+     - 59.6
    * - ss_cold
-     - 1.742
-     - 1.720
-     - -1.3 %
-     - 59.9
+     - 1.962
+     - 1.961
+     - -0.1 %
+     - 60.2
    * - ss_hot
-     - 1.778
-     - 1.735
-     - -2.4 %
-     - 60.0
+     - 1.920
+     - 1.872
+     - -2.5 %
+     - 60.2
    * - ff_cold
-     - 2.731
-     - 2.797
-     - +2.4 %
-     - 58.8
+     - 2.771
+     - 2.874
+     - +3.7 %
+     - 58.9
 
-The schematic column is run with ``--schematic`` and was not run again for the present drawing. The
-transimpedance is the same on both to the digit shown. At ff_cold the extracted TIA is faster than its
-schematic. The cause has not been traced.
+The schematic column is run with ``--schematic``. The transimpedance is the same on both to the digit
+shown. At ff_cold the extracted TIA is faster than its schematic. The cause has not been traced.
+
+Isolation check
+---------------
+
+signoff's LVS passes a ring with a gap, because Magic reads every p-well over nBuLay as isolated, and the
+kit's DRC checks the nmosi rules only inside a closed ring. ``make isolation`` stands in for both. It runs
+the kit's KLayout LVS in net-only mode on the drawn core, which derives an isolated p-well from nBuLay and
+the holes of the NWell, and ``layout/isolation.py`` reads the netlist that it writes. The check fails unless
+the body net of every nMOS with a drain on tp, tn, g1p or g1n and its source on vss stands apart from the
+substrate's net and is tied to a net other than vss. It takes about 11 s on one thread.
+
+.. list-table:: ``make isolation`` on the drawn core
+   :header-rows: 1
+
+   * - Body net
+     - Extracted devices
+     - Width (um)
+     - Tied to
+   * - TIA island
+     - 2
+     - 72
+     - vpw
+   * - gain island
+     - 6
+     - 106
+     - vpw
+
+KLayout merges parallel units, so the device counts are those of the merged devices. The substrate's net is
+tied to vss alone. ``tests/test_isolation.py`` draws the core into a temporary folder with and without
+``tests/faults/ring_gap.patch`` and runs the same check on both.
 
 Drawing a new version
 ---------------------
@@ -290,13 +427,20 @@ split of the gain stage into blocks (``GAIN_BLOCKS``), the order of the gain gat
 stack of rails, track channels and rows (``STACK``), the spine offsets (``SPINES``) and the Metal4 straps
 (``STRAPS``). Placement, track heights and wire lengths are computed from these.
 
-* A row takes the rail two entries away on its source side, so two rails next to each other need an empty
-  track channel between them.
-* A net that appears in more than one channel needs a spine, or a strap if it is a rail.
+* A row takes the rail two entries away on its source side, so two rails next to each other need a track
+  channel or a gap between them.
+* A rail of four entries is split: its own net beside each row that it feeds and a line of taps on the
+  fourth net. A ``ring`` entry is the lower side of an island ring with its taps, and a ``gap`` entry is
+  plain space of the height given.
+* The nMOS rows of the stages in ``ISOLATED`` sit in islands. An island starts at a ring entry or at such a
+  row with its gates facing down, and ends at such a row with its gates facing up. A gate channel marked
+  ``ring`` is stretched to hold the ring and the NBL.d space.
+* A net that appears in more than one channel needs a spine, or a strap if it is a rail. vpw and the ring
+  net join down the array edges (``SIDES``).
 * A twisted channel holds exactly two nets and draws them over its neighbouring row. Its own height is only
   the gap that the source stripes cross.
-* Each run of pMOS rows without an nMOS row between them gets one n-well, which takes in a vnw rail placed
-  two entries beyond its last row.
+* Each pMOS row gets its own n-well, from 0.31 um beyond its active on the gate side to the taps of its
+  source rail. Two wells on different nets need the well break between their taps.
 * A gain block with an odd count per half must keep its centre dummy and its three shared pairs.
 
 Planted fault
@@ -305,3 +449,7 @@ Planted fault
 ``tests/faults/rd_against_rfn.patch`` moves rd 0.4 um closer to rfn, as a designer shortening the dmin
 wire might. Their pSD and EXTBlock shapes then stand 0.24 um apart, under the 0.31 um of pSD.b and EXTB.b,
 and the ``drc`` check fails.
+
+``tests/faults/ring_gap.patch`` cuts a 1 um gap in the upper side of both rings. signoff passes that
+drawing, and ``tests/test_isolation.py`` asserts that ``layout/isolation.py`` fails on it, with the bodies of
+both islands on the substrate's net.

@@ -25,6 +25,29 @@ RG = (0.5, 0.93)
 RD = (4.0, 0.5)
 MIM = 8.0
 
+# isolation rings (um): ring to nmos active (nmosi.c), ring width, ring to an n-well of another net
+# (NBL.d), ring to the row ends, pmos well beyond its active (NW.c)
+NMOSI = 0.4
+RING = 1.5
+NBL_D = 2.25
+ISO_END = 0.45
+NW_C = 0.31
+
+# A split rail carries its own net beside each row that it feeds and the taps of another net in a
+# line of their own, clear of the drain tracks.
+PART = 0.64
+PART_GAP = 0.2
+TAP = 0.78
+TAP_REACH = 0.2
+WELL_OVER = 0.3
+
+# ntap1 draws nBuLay 0.24 um around its active, so the taps of two wells on different nets stand
+# 3.2 um apart (NBL.c)
+WELL_BREAK = 3.2 + 2 * 0.24 + 0.02
+
+# side joins land this far outside the array edge, between the track ends and the vss spine
+JOIN = 0.42
+
 # stage groups: gate, drain, pmos unit, nmos unit
 TIA = [("tiap", "tp", "tia_p", "tia_n"), ("tian", "tn", "tia_p", "tia_n")]
 GAIN = {
@@ -46,6 +69,10 @@ GAIN_GATES = ["tp", None, "lgn1", None, "g1n", None, None, "g1p", None, "lg1", N
 TIA_DRAINS = ["tp", "tn"]
 GAIN_DRAINS = ["g1p", "g1n"]
 
+# nmos rows in isolated p-wells, and the net of every ring
+ISOLATED = ("tia", "gain_a", "gain_b")
+RING_NET = "vddt"
+
 # stack from bottom to top
 STACK = []
 for number in range(RAIL_CAP_ROWS):
@@ -54,31 +81,29 @@ for number in range(RAIL_CAP_ROWS):
     else:
         STACK += [("row", "rail_cap", "n", 1), ("tracks", [])]
 STACK += [
-    ("rail", "vss", "ptap1"),
+    ("ring", RING_NET),
+    ("gap", NMOSI),
+    ("rail", "vss", "ptap1", "vpw"),
     ("tracks", TIA_DRAINS, "twist"),
     ("row", "tia", "n", -1),
-    ("tracks", ["tiap", None, "tian"]),
+    ("tracks", ["tiap", None, "tian"], "ring"),
     ("row", "tia", "p", 1),
     ("tracks", TIA_DRAINS, "twist"),
-    ("rail", "vddt", None),
-    ("tracks", []),
-    ("rail", "vnw", "ntap1"),
-    ("tracks", []),
-    ("rail", "vdd", None),
+    ("rail", "vddt", "ntap1", "vnwt"),
+    ("gap", WELL_BREAK),
+    ("rail", "vdd", "ntap1", "vnw"),
     ("tracks", GAIN_DRAINS, "twist"),
     ("row", "gain_a", "p", -1),
     ("tracks", GAIN_GATES),
     ("row", "gain_a", "n", 1),
     ("tracks", GAIN_DRAINS, "twist"),
-    ("rail", "vss", "ptap1"),
+    ("rail", "vss", "ptap1", "vpw"),
     ("tracks", GAIN_DRAINS, "twist"),
     ("row", "gain_b", "n", -1),
     ("tracks", GAIN_GATES),
     ("row", "gain_b", "p", 1),
     ("tracks", GAIN_DRAINS, "twist"),
-    ("rail", "vdd", None),
-    ("tracks", []),
-    ("rail", "vnw", "ntap1"),
+    ("rail", "vdd", "ntap1", "vnw"),
 ]
 
 # vertical metal3 spines, outward from the array edge
@@ -92,6 +117,9 @@ SPINES = {
 # metal4 straps joining rails of one net, as fractions of the half width
 STRAPS = {"vddt": (0.15, 0.45, 0.75), "vdd": (0.25, 0.65), "vnw": (0.35, 0.85)}
 
+# nets joined down both array edges, over the vss spines, and the metal they run on
+SIDES = {"vpw": "Metal4", "vddt": "Metal5"}
+
 RAILS = {"vss", "vdd", "vnw", "vddt"}
 
 GAP = 0.9
@@ -102,6 +130,7 @@ MARGIN = 0.45
 TAP_PITCH = 3.0
 
 M1, M2, M3, M4, M5, TM1, POLY, NWELL = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (5, 0), (31, 0)
+NBULAY = (32, 0)
 PIN_TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 
 layout = pya.Layout()
@@ -130,9 +159,20 @@ def place(cell, x, y):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
 
 
+def dbox(x1, y1, x2, y2):
+    return pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+
 def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*layer)).insert(
-        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+    top.shapes(layout.layer(*layer)).insert(dbox(x1, y1, x2, y2))
+
+
+def region(x1, y1, x2, y2):
+    return pya.Region(dbox(x1, y1, x2, y2).to_itype(layout.dbu))
+
+
+def area(layer, shapes_region):
+    top.shapes(layout.layer(*layer)).insert(shapes_region)
 
 
 def label(net, layer, x, y):
@@ -209,6 +249,16 @@ stages.update({name: gain_block(spec) for name, spec in GAIN_BLOCKS.items()})
 half_width = max(len(cols) * column_pitch(cols) for cols in stages.values()) / 2
 xl, xr = -half_width, half_width
 
+
+def feeders(position):
+    return [p for p in (position - 2, position + 2)
+            if 0 <= p < len(STACK) and STACK[p][0] == "row" and p + 2 * STACK[p][3] == position]
+
+
+def fed(position):
+    return [-STACK[p][3] for p in feeders(position)]
+
+
 def twisted_entry(entry):
     return len(entry) > 2 and entry[2] == "twist"
 
@@ -222,9 +272,16 @@ def row_height(entry):
 # stack heights
 spans = []
 y = 0.0
-for entry in STACK:
+for position, entry in enumerate(STACK):
     if entry[0] == "rail":
-        height = RAIL
+        height = len(fed(position)) * (PART + PART_GAP) + TAP if len(entry) > 3 else RAIL
+    elif entry[0] == "ring":
+        height = RING
+    elif entry[0] == "gap":
+        height = entry[1]
+    elif entry[0] == "tracks" and entry[2:] == ("ring",):
+        # the gate channel of an isolated row holds the ring and keeps the pmos well NBL.d beyond it
+        height = NMOSI + RING + NBL_D + NW_C - 2 * STRAP
     elif entry[0] == "tracks":
         height = 2 * MARGIN + (0 if twisted_entry(entry) else max(len(entry[1]) - 1, 0) * PITCH)
     else:
@@ -268,6 +325,17 @@ def rail_y(position):
     return sum(spans[position]) / 2
 
 
+def part_y(position, direction):
+    return (spans[position][1] if direction > 0 else spans[position][0]) - direction * PART / 2
+
+
+def tap_y(position):
+    directions = fed(position)
+    if len(directions) > 1:
+        return rail_y(position)
+    return spans[position][0] + TAP / 2 if directions[0] > 0 else spans[position][1] - TAP / 2
+
+
 def spine_side(net):
     left, right = SPINES.get(net, (None, None))
     return 1 if right and not left else -1
@@ -303,10 +371,12 @@ def draw_row(position):
     pitch = column_pitch(cols)
     index = 2 if kind == "p" else 3
     bottom, top_edge = spans[position]
-    rail_net = STACK[position + 2 * side][1]
+    rail_entry = STACK[position + 2 * side]
+    rail_net = rail_entry[1]
     gate_position = position - side
     drain_position = position + side
-    far = rail_y(position + 2 * side)
+    far = part_y(position + 2 * side, -side) if len(rail_entry) > 3 else rail_y(position + 2 * side)
+    extent = []
     for number, col in enumerate(cols):
         gate, drain = col[0], col[1]
         cell, active, stripes, gates = unit(col[index])
@@ -319,6 +389,7 @@ def draw_row(position):
             dy = top_edge - STRAP - active.top
         place(cell, dx, dy)
         a_bottom, a_top = active.bottom + dy, active.top + dy
+        extent.append((active.left + dx, active.right + dx, a_bottom, a_top))
         edge, gate_edge = (a_top, a_bottom) if side > 0 else (a_bottom, a_top)
 
         # drains, sources
@@ -346,9 +417,11 @@ def draw_row(position):
                 via("Metal1", "Metal2", center, target)
             else:
                 drop(center, target)
+    actives[position] = tuple(f(values) for f, values in zip((min, max, min, max), zip(*extent)))
 
 
 # arrays
+actives = {}
 for position, entry in enumerate(STACK):
     if entry[0] == "row":
         draw_row(position)
@@ -410,50 +483,131 @@ for position, entry in enumerate(STACK):
                 box(M4, x - 0.13, level - 0.3, x + 0.13, level + 0.3)
 
 # rails and taps
+def taps(name, x1, x2, y, height=1.0):
+    count = int((x2 - x1) // TAP_PITCH)
+    for k in range(count):
+        place(variant(name, w="1u", l=um(height)), x1 + (x2 - x1 - (count - 1) * TAP_PITCH) / 2 + k * TAP_PITCH - 0.5,
+              y - height / 2)
+
+
 rail_levels = {}
+landings = {}
+sides = {}
 for position, entry in enumerate(STACK):
     if entry[0] != "rail":
         continue
-    y, net, tap = rail_y(position), entry[1], entry[2]
-    rail_levels.setdefault(net, []).append(y)
+    net, tap = entry[1], entry[2]
     reach = 1.35 if net == "vss" else 0.3
-    box(M1, xl - reach, y - RAIL / 2, xr + reach, y + RAIL / 2)
-    count = int((xr - xl) // TAP_PITCH)
-    for k in range(count if tap else 0):
-        place(variant(tap, w="1u", l="1u"), xl + (xr - xl - (count - 1) * TAP_PITCH) / 2 + k * TAP_PITCH - 0.5, y - 0.5)
-    if net == "vss":
-        for side in (-1, 1):
-            via("Metal1", "Metal3", spine_x("vss", side), y, 2, 2)
-
-# pmos wells, one for each run of pmos rows with the rails between them
-rows_p = [p for p, entry in enumerate(STACK) if entry[0] == "row" and entry[2] == "p"]
-runs = [[rows_p[0]]]
-for p in rows_p[1:]:
-    if any(STACK[q][0] == "row" for q in range(runs[-1][-1] + 1, p)):
-        runs.append([p])
+    if len(entry) == 3:
+        levels = [(rail_y(position), RAIL)]
+        if tap:
+            taps(tap, xl, xr, rail_y(position))
     else:
-        runs[-1].append(p)
-for run in runs:
-    last = run[-1] + 2 * STACK[run[-1]][3]
-    if last + 2 < len(STACK) and STACK[last + 2][:2] == ("rail", "vnw"):
-        last += 2
-    bottom = min(spans[run[0]][0], spans[last][0])
-    ceiling = max(spans[run[-1]][1], spans[last][1])
-    if STACK[last][:2] == ("rail", "vnw"):
-        bottom, ceiling = min(bottom, spans[last][0] - 0.3), max(ceiling, spans[last][1] + 0.3)
-    box(NWELL, xl - 0.6, bottom, xr + 0.6, ceiling)
+        levels = [(part_y(position, side), PART) for side in fed(position)]
+
+        # tap line over the rows fed, out past the array edges where its net joins down the sides
+        under, y = entry[3], tap_y(position)
+        rows = feeders(position)
+        x1 = min(actives[p][0] for p in rows) - TAP_REACH
+        x2 = max(actives[p][1] for p in rows) + TAP_REACH
+        taps(tap, x1, x2, y, TAP)
+        if under in SIDES:
+            x1, x2 = min(x1, xl - JOIN - 0.2), max(x2, xr + JOIN + 0.2)
+            sides.setdefault(under, []).append(y)
+        box(M1, x1, y - TAP / 2 + 0.03, x2, y + TAP / 2 - 0.03)
+        rail_levels.setdefault(under, []).append(y)
+        landings.setdefault(under, []).append((y, "Metal1"))
+    for y, height in levels:
+        box(M1, xl - reach, y - height / 2, xr + reach, y + height / 2)
+        rail_levels.setdefault(net, []).append(y)
+        landings.setdefault(net, []).append((y, "Metal1"))
+        if net == "vss":
+            for side in (-1, 1):
+                via("Metal1", "Metal3", spine_x("vss", side), y, 2, 2)
+landings["vddt"] += [(y, "Metal2") for y in tracks["vddt"]]
+
+# isolated p-wells
+# Each island is nBuLay under an unbroken NWell ring. It starts at a ring rail or at a row whose
+# gates face down, and ends at a row whose gates face up.
+islands = []
+for position, entry in enumerate(STACK):
+    if entry[0] == "ring" or (entry[0] == "row" and entry[1] in ISOLATED and entry[2] == "n" and entry[3] > 0):
+        first = position
+    elif entry[0] == "row" and entry[1] in ISOLATED and entry[2] == "n":
+        islands.append((first, position))
+
+wells = []
+for first, last in islands:
+    rows = [p for p in range(first, last + 1) if STACK[p][0] == "row"]
+    x1 = min(actives[p][0] for p in rows) - ISO_END - RING
+    x2 = max(actives[p][1] for p in rows) + ISO_END + RING
+    y1 = spans[first][0] if STACK[first][0] == "ring" else actives[first][2] - NMOSI - RING
+    y2 = actives[last][3] + NMOSI + RING
+    area(NWELL, region(x1, y1, x2, y2) - region(x1 + RING, y1 + RING, x2 - RING, y2 - RING))
+    box(NBULAY, x1, y1, x2, y2)
+    name = " and ".join(STACK[p][1] for p in rows)
+    wells.append((f"{name} p-well", "vpw", RING_NET, dbox(x1 + RING, y1 + RING, x2 - RING, y2 - RING)))
+    wells.append((f"{name} ring", RING_NET, "vss", dbox(x1, y1, x2, y2)))
+    if STACK[first][0] == "ring":
+        y = rail_y(first)
+        box(M1, x1 + 0.25, y - 0.47, x2 - 0.25, y + 0.47)
+        taps("ntap1", x1 + 0.25, x2 - 0.25, y)
+        landings.setdefault(STACK[first][1], []).append((y, "Metal1"))
+        continue
+
+    # The ring crosses the gate channels bare, so each side holds tap strips, broken where a rail
+    # crosses. Each strip is tied at an empty slot of the gate channel at its end, where a via stack
+    # passes no track.
+    crossings = [spans[p] for p in range(first, last) if STACK[p][0] == "rail"]
+    ends = [y1 + 0.25] + [y for span in crossings for y in (span[0] - 0.05, span[1] + 0.05)] + [y2 - 0.25]
+    for (bottom, ceiling), channel in zip(zip(ends[::2], ends[1::2]), (first - 1, last + 1)):
+        centre = y1 + RING / 2 if channel < first else y2 - RING / 2
+        slots = [track_y(channel, None, k) for k, net in enumerate(STACK[channel][1]) if net is None]
+        level = min(slots, key=lambda y: abs(y - centre))
+        strip = variant("ntap1", w="1u", l=um(round(ceiling - bottom, 2)))
+        for side, x in ((-1, x1 + 0.25), (1, x2 - 1.25)):
+            place(strip, x, bottom)
+            join = xl - JOIN if side < 0 else xr + JOIN
+            box(M1, x + 0.08, level, x + 0.92, (bottom + ceiling) / 2)
+            box(M1, min(join - 0.2, x + 0.08), level - 0.15, max(join + 0.2, x + 0.92), level + 0.15)
+        sides.setdefault(RING_NET, []).append(level)
+
+# side joins
+# Each runs over a vss spine, which shields it from the signal tracks stepping out beneath, and
+# reaches its Metal1 landings beside the spine through short jogs.
+vddt_y = rail_levels["vddt"][0]
+sides[RING_NET].append(vddt_y)
+for net, metal in SIDES.items():
+    layer = {"Metal4": M4, "Metal5": M5}[metal]
+    for side in (-1, 1):
+        spine = spine_x("vss", side)
+        x = (xl if side < 0 else xr) + side * JOIN
+        box(layer, spine - 0.15, min(sides[net]) - 0.15, spine + 0.15, max(sides[net]) + 0.15)
+        for y in sides[net]:
+            via("Metal1", metal, x, y)
+            box(layer, min(x, spine), y - 0.15, max(x, spine), y + 0.15)
+            for level in (M2, M3, M4)[:2 if metal == "Metal4" else 3]:
+                box(level, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+# pmos wells, each from its row's gate side to the taps in its source rail
+for position, entry in enumerate(STACK):
+    if entry[0] != "row" or entry[2] != "p":
+        continue
+    side = entry[3]
+    x1, x2, y1, y2 = actives[position]
+    gate_edge = y1 if side > 0 else y2
+    well = (x1 - 0.6, gate_edge - side * NW_C, x2 + 0.6, tap_y(position + 2 * side) + side * (TAP / 2 + WELL_OVER))
+    box(NWELL, *well)
+    wells.append((f"{entry[1]} n-well", STACK[position + 2 * side][3], "vss", dbox(*well)))
 
 # rail straps
 for net, fractions in STRAPS.items():
-    levels = rail_levels[net]
-    if net == "vddt":
-        levels = levels + tracks["vddt"]
+    levels = [y for y, _ in landings[net]]
     for fraction in fractions:
         for side in (-1, 1):
             x = side * fraction * half_width
             box(M4, x - 0.3, min(levels) - 0.3, x + 0.3, max(levels) + 0.3)
-            for y in levels:
-                bottom = "Metal1" if y in rail_levels[net] else "Metal2"
+            for y, bottom in landings[net]:
                 via(bottom, "Metal4", x, y, 2, 2)
 
 # shunt banks above the stack
@@ -550,7 +704,6 @@ def resistor(size, x, pin_y, side):
 
 
 # tia rail resistors beside the stack, from the vddt rail up to the vdd rail
-vddt_y = rail_levels["vddt"][0]
 vdd_y = rail_levels["vdd"][0]
 for side in (-1, 1):
     start = (xl if side < 0 else xr) + side * 7.5
@@ -560,7 +713,7 @@ for side in (-1, 1):
         box(M1, pin[0], pin[1], pin[2], vdd_y)
     end = start + side * ((RAIL_RESISTORS_PER_SIDE - 1) * (RT[0] + 1.0) + RT[0] / 2)
     for y in (vddt_y, vdd_y):
-        box(M1, (xl if side < 0 else xr) + side * 0.3, y - RAIL / 2, end, y + RAIL / 2)
+        box(M1, (xl if side < 0 else xr) + side * 0.3, y - PART / 2, end, y + PART / 2)
 
 # feedback resistors and the pdin, dmin pins
 pdin_y, pdin_pin = resistor(RF, spine_x("tp", -1), feedback_y, -1)
@@ -615,7 +768,10 @@ for side in (1, -1):
     via("Metal1", "Metal3", cap_left - 0.6, tie_y, 2, 2)
 box(M3, cap_left - 0.9, ties[0], cap_left - 0.3, ties[1])
 box(M1, spine_x("vss", 1), ties[0] - 0.5, cap_left - 1.0, ties[0] + 0.5)
-via("Metal1", "Metal3", spine_x("vss", 1), ties[0], 2, 2)
+
+# a vss rail that the tie row overlaps already joins it to the spine
+if all(abs(ties[0] - y) > 1.0 for y in rail_levels["vss"]):
+    via("Metal1", "Metal3", spine_x("vss", 1), ties[0], 2, 2)
 
 # mim: top plate to dmx, bottom plate to both vpd tracks
 mim = variant("cmim", w=um(MIM), l=um(MIM))
@@ -630,10 +786,12 @@ for track in vpd_tracks:
 label("vpd", M2, mim_left - 0.35, vpd_tracks[0])
 
 # port labels
-rails = {entry[1]: position for position, entry in enumerate(STACK) if entry[0] == "rail"}
-for net, position in rails.items():
-    if net != "vddt":
-        label(net, M1, 0, rail_y(position))
+label("vss", M1, 0, rail_levels["vss"][0])
+label("vdd", M1, 0, rail_levels["vdd"][-1])
+label("vnw", M1, 0, rail_levels["vnw"][-1])
+label("vnwt", M1, 0, rail_levels["vnwt"][0])
+label("vddt", M1, 0, vddt_y)
+label("vpw", M1, 0, rail_levels["vpw"][-1])
 gate_channel = next(p for p, entry in enumerate(STACK) if entry[0] == "tracks" and "tiap" in entry[1])
 label("tiap", M3, xl, track_y(gate_channel, "tiap"))
 label("tian", M3, xr, track_y(gate_channel, "tian"))
@@ -641,4 +799,11 @@ for net, side in (("tp", -1), ("tn", 1), ("g1p", -1), ("g1n", 1), ("lg1", -1)):
     label(net, M3, spine_x(net, side), sum(tracks[net]) / len(tracks[net]))
 
 os.makedirs("build/gds", exist_ok=True)
-layout.write(os.environ.get("CORE_GDS", "build/gds/core.gds"))
+gds = os.environ.get("CORE_GDS", "build/gds/core.gds")
+layout.write(gds)
+
+# well junctions, which no extraction holds, for the estimated loads of the top level
+with open(os.path.splitext(gds)[0] + "_wells.csv", "w") as table:
+    table.write("well,net,against,area_um2,perimeter_um\n")
+    for name, net, against, extent in wells:
+        table.write(f"{name},{net},{against},{extent.area():.2f},{2 * (extent.width() + extent.height()):.2f}\n")

@@ -138,7 +138,9 @@ runs the short testbenches at sixteen crossed corners outside the sign-off set, 
 processes, and records signoff's verdicts in `runs/crossed.csv` (about 50 minutes on 4 cores); the results
 are in `doc/corners.rst`. `make core` draws the core, runs its DRC, LVS and extraction through
 `signoff run signoff/core.toml`, and reruns the ac, noise and supply-rejection testbenches of the channel on
-the extracted core. `make model` fits the SystemVerilog model at each corner from transistor runs of the
+the extracted core. `make isolation` extracts the drawn core again with the kit's KLayout LVS and fails if a
+body of the isolated nMOS lands on the substrate, which signoff's LVS cannot see (`doc/layout.rst`,
+Isolation check). `make model` fits the SystemVerilog model at each corner from transistor runs of the
 same corner and compares its bandwidth with the transistors'. `make eye` runs the `eye` bench at each corner
 and then longer model eyes at 0, 100 and 200 uA, with and without 50 mV of 100 MHz supply ripple, into
 `runs/eye_*.csv` and `doc/eye_tt.png`. It also compares the noise-free model eye at tt with a short
