@@ -396,7 +396,8 @@ kit's DRC checks the nmosi rules only inside a closed ring. ``make isolation`` s
 the kit's KLayout LVS in net-only mode on the drawn core, which derives an isolated p-well from nBuLay and
 the holes of the NWell, and ``layout/isolation.py`` reads the netlist that it writes. The check fails unless
 the body net of every nMOS with a drain on tp, tn, g1p or g1n and its source on vss stands apart from the
-substrate's net and is tied to a net other than vss. It takes about 11 s on one thread.
+substrate's net and is tied to a net other than vss. It also fails where the taps of a ring or a well reach
+no port, which LVS against the schematic does not see either. It takes about 11 s on one thread.
 
 .. list-table:: ``make isolation`` on the drawn core
    :header-rows: 1

@@ -51,14 +51,18 @@ def main():
         print(f"isolation: cannot read {args.netlist}: {error}")
         return 1
 
-    # ptap1 is extracted as a two-terminal device, tie first and well second
+    # taps are extracted as two-terminal devices, tie first and well second
     ties = defaultdict(set)
+    floating = set()
     for name, nets, model, _ in found:
-        if model == "ptap1":
+        if model in ("ptap1", "ntap1"):
             if len(nets) != 2:
                 print(f"isolation: unreadable tap {name}")
                 return 1
-            ties[nets[1]].add(nets[0])
+            if nets[0].startswith("$"):
+                floating.add(nets[1])
+            if model == "ptap1":
+                ties[nets[1]].add(nets[0])
     substrate = sorted(well for well, nets in ties.items() if args.ground in nets)
     if len(substrate) != 1:
         print(f"isolation: expected one well tied to {args.ground}, found {substrate or 'none'}")
@@ -96,6 +100,11 @@ def main():
         else:
             verdict = "isolated"
         print(f"body net {body}: {len(widths)} extracted devices, {sum(widths):.1f} um wide, tied to {tied}, {verdict}")
+
+    # a ring or well whose taps reach no port floats, and no LVS against the schematic sees it
+    for well in sorted(floating):
+        print(f"well net {well}: taps tied to no port")
+        failed = True
 
     print("isolation: " + ("FAIL" if failed else "pass"))
     return 1 if failed else 0
