@@ -34,4 +34,20 @@ cw2n g2n vss 93f
 cw2x g2p g2n 20f
 cwlg2 lg2 vss 57f
 cwlgn2 lgn2 vss 57f
+* well junctions that the extraction leaves out, kit isolbox diodes (diodes.lib) sized from the
+* drawn core (build/gds/core_wells.csv, written by layout/core.py); the kit has no plain n-well diode,
+* so the n-wells use the deep n-well one
+xjtpw vpw vddt dpwdnw aw=392.40p pw=159.46u
+xjtring vddt vss ddnwpsub ab=640.59p pb=171.46u
+xjgpw vpw vddt dpwdnw aw=798.55p pw=216.56u
+xjgring vddt vss ddnwpsub ab=1132.39p pb=228.56u
+xjtnw vnwt vss ddnwpsub ab=381.91p pb=160.52u
+xjanw vnw vss ddnwpsub ab=510.90p pb=211.30u
+xjbnw vnw vss ddnwpsub ab=484.07p pb=200.74u
+
+* gain 2 island and wells, taken as those of the drawn gain stage 1 with the ring on vnw
+xj2pw vpw vnw dpwdnw aw=798.55p pw=216.56u
+xj2ring vnw vss ddnwpsub ab=1132.39p pb=228.56u
+xj2anw vnw vss ddnwpsub ab=510.90p pb=211.30u
+xj2bnw vnw vss ddnwpsub ab=484.07p pb=200.74u
 .ends funtia_open

@@ -7,21 +7,21 @@ UNITS = {
     "tia_n": ("nmos", 3.0, 0.25, 2),
     "gain_p": ("pmos", 1.5, 0.13, 1),
     "gain_n": ("nmos", 1.0, 0.18, 1),
-    "shunt": ("nmos", 3.0, 0.13, 1),
+    "shunt": ("nmos", 2.55, 0.13, 1),
     "rail_cap": ("nmos", 10.0, 10.0, 2),
     "cap_n": ("nmos", 0.8, 1.2, 1),
 }
 TIA_COUNT = 12
 SHUNT_COUNT = 8
 RAIL_CAPS_PER_ROW = 4
-RAIL_CAP_ROWS = 9
-RAIL_RESISTORS_PER_SIDE = 4
+RAIL_CAP_ROWS = 17
+RAIL_RESISTORS_PER_SIDE = 5
 CAP_COUNT = 8
 
 # resistors (w, l) and the dummy mim side (um)
-RF = (1.0, 3.85)
-RT = (2.0, 1.0)
-RG = (0.5, 0.93)
+RF = (1.0, 3.27)
+RT = (2.0, 0.5)
+RG = (1.0, 1.15)
 RD = (4.0, 0.5)
 MIM = 8.0
 
