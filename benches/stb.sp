@@ -16,6 +16,11 @@ iload2 0 lf2 dc 0 ac 0
 vloop steer integ dc 0 ac 0
 iloop 0 integ dc 0 ac 0
 
+* The well regulators of the bias cell are broken at the replica gates, where each regulator has a
+* 0 V source (short in LVS) between the divider tap and the gates.
+iwloop 0 xdut.xbias.wm dc 0 ac 0
+itloop 0 xdut.xbias.tm dc 0 ac 0
+
 * equal currents into both tia inputs for the common-mode gain of each stage
 icmp 0 pdin dc 0 ac 0
 icmn 0 xdut.dmin dc 0 ac 0
@@ -24,6 +29,7 @@ icmn 0 xdut.dmin dc 0 ac 0
 set num_threads=1
 save tiap pdin lg1 lf1 lg2 lf2 steer integ vtia#branch vload1#branch vload2#branch vloop#branch
 save xdut.tp xdut.tn xdut.g1p xdut.g1n xdut.g2p xdut.g2n
+save xdut.xbias.wm xdut.xbias.wg xdut.xbias.tm xdut.xbias.tg v.xdut.xbias.vwloop#branch v.xdut.xbias.vtloop#branch
 
 * tia loop, broken at the inverter input
 alter vtia acmag=1
@@ -54,6 +60,20 @@ alter vloop acmag=0
 alter iloop acmag=1
 ac dec 40 1 1g
 alter iloop acmag=0
+
+* well regulators, vnw and vnwt
+alter @v.xdut.xbias.vwloop[acmag]=1
+ac dec 20 10k 100meg
+alter @v.xdut.xbias.vwloop[acmag]=0
+alter iwloop acmag=1
+ac dec 20 10k 100meg
+alter iwloop acmag=0
+alter @v.xdut.xbias.vtloop[acmag]=1
+ac dec 20 10k 100meg
+alter @v.xdut.xbias.vtloop[acmag]=0
+alter itloop acmag=1
+ac dec 20 10k 100meg
+alter itloop acmag=0
 
 * common mode through the closed channel
 alter icmp acmag=1
@@ -108,8 +128,28 @@ let loop_phase = 999
 meas ac loop_phase find phase when gain=0 fall=1
 let loop_pm_deg = 180 + loop_phase
 
-* common-mode gain of each stage at 100 MHz
 setplot ac9
+let tv = -ac9.v(xdut.xbias.wm)/ac9.v(xdut.xbias.wg)
+let ti = -(1 + ac10.v.xdut.xbias.vwloop#branch)/ac10.v.xdut.xbias.vwloop#branch
+let t = (tv*ti - 1)/(tv + ti + 2)
+let gain = db(t)
+let phase = 180/pi*cph(t)
+let well_phase = 999
+meas ac well_phase find phase when gain=0 fall=1
+let well_pm_deg = 180 + well_phase
+
+setplot ac11
+let tv = -ac11.v(xdut.xbias.tm)/ac11.v(xdut.xbias.tg)
+let ti = -(1 + ac12.v.xdut.xbias.vtloop#branch)/ac12.v.xdut.xbias.vtloop#branch
+let t = (tv*ti - 1)/(tv + ti + 2)
+let gain = db(t)
+let phase = 180/pi*cph(t)
+let tia_well_phase = 999
+meas ac tia_well_phase find phase when gain=0 fall=1
+let tia_well_pm_deg = 180 + tia_well_phase
+
+* common-mode gain of each stage at 100 MHz
+setplot ac13
 let cm_tia = mag(v(xdut.tp) + v(xdut.tn))
 let cm_g1 = mag(v(xdut.g1p) + v(xdut.g1n))
 let cm_g2 = mag(v(xdut.g2p) + v(xdut.g2n))
@@ -140,11 +180,17 @@ end
 if ac7.loop_phase < 999
   print ac7.loop_pm_deg
 end
-if ac9.cm_gain1 > 0
-  print ac9.cm_gain1
+if ac9.well_phase < 999
+  print ac9.well_pm_deg
 end
-if ac9.cm_gain2 > 0
-  print ac9.cm_gain2
+if ac11.tia_well_phase < 999
+  print ac11.tia_well_pm_deg
+end
+if ac13.cm_gain1 > 0
+  print ac13.cm_gain1
+end
+if ac13.cm_gain2 > 0
+  print ac13.cm_gain2
 end
 .endc
 .end

@@ -114,19 +114,19 @@ let vnw = v(xdut.xchannel.vnw)
 let dummy_level = v(xdut.xchannel.dmin)
 set dummy_dc = "$&dummy_level"
 let forward_channel = vdd - vnw
-let vddt = v(xdut.xchannel.xcore.vddt)
+let vddt = v(xdut.xchannel.vddt)
 let rail_drop_mv = 1000*(v(vdd) - vddt)
-* the well current is what the sink draws beyond the diode current
-let well_current_ua = 1e6*(@n.xdut.xchannel.xbias.xwn.nsg13_lv_nmos[ids] - @n.xdut.xchannel.xbias.xwp.nsg13_lv_pmos[ids])
+* the vnw sink carries the divider current and the well current
+let sink_ua = 1e6*@n.xdut.xchannel.xbias.xws.nsg13_lv_nmos[ids]
 let supply_ma = -1000*i(vsup)
 echo
 echo "channel at iavg"
-print vnw forward_channel vddt rail_drop_mv well_current_ua supply_ma
+print vnw forward_channel vddt rail_drop_mv sink_ua supply_ma
 
 * ripple transfer from the vdd port to the tia rail
 alter vsup acmag=1
 ac dec 40 1meg 10g
-let rail = mag(v(xdut.xchannel.xcore.vddt)/v(vdd))
+let rail = mag(v(xdut.xchannel.vddt)/v(vdd))
 let rail_corner = -1
 let rail_1g = -1
 meas ac rail_corner when rail=0.7071 fall=1

@@ -56,9 +56,8 @@ gain        load                    1/0.18 and 1.5/0.13    24     nominal common
 gain        cross-coupled           1/0.18 and 1.5/0.13    12     raises the differential gain only
 gain        load gate resistor      rppd 0.5/0.93          1      about 610 Ohm, peaking at the slow corners
 gain        gate resistor shunt     nMOS 3/0.13            8      on at the fast corners only
-bias        well bias diode         pMOS 4/0.5, well vnw   1      forward bias from 0.41 V to 0.49 V
-bias        well bias sink          nMOS 1/1               1      10 uA from the 20 uA reference
-bias        well decoupling         nMOS 10/10             8      about 10 pF from vnw to vss
+bias        n-well replica          pMOS 7.5/2, ng=2       4      sets vnw and vnwt (Body-bias generators)
+bias        p-well diode            nMOS 6.6/2, ng=2       4      sets vpw (Body-bias generators)
 bias        nbias decoupling        nMOS 10/10             4      about 4.5 pF, keeps ripple off the tail
 outbuf      follower                nMOS 2.5/0.13          8      about 300 uA, 10 GHz on 50 fF
 ==========  ======================  =====================  =====  ===============================================
@@ -119,27 +118,9 @@ corner is at least 59 dBOhm.
 N-well forward bias
 -------------------
 
-The bias cell sets vnw to vdd less the source-gate voltage of a 4 µm pMOS diode
-carrying 10 µA, with the diode's own well on vnw, and decouples vnw to vss with nMOS
-gate capacitance. vnw therefore follows vdd only below about 2 MHz (its ripple is 3 dB
-down there at ss_cold and tt, and 19 dB down at 100 MHz). The TIA's pMOS sources sit on
-the filtered rail vddt, so wells that carried the whole ripple put it back into the TIA
-through the body effect. The design failures page has the measurements. Ripple above
-2 MHz now adds to the forward bias, so 50 mV of ripple at ss_cold lifts it from 0.485 V
-to about 0.535 V at its peaks. The bias tracks the
-pMOS threshold, so the forward bias is largest at ss_cold. The well current is what the
-10 µA sink draws beyond the diode's own current, that is the forward current of every
-source-to-well junction on vnw (about 430 µm of pMOS). At 125 °C it is about 2 µA; a
-larger well current would lift vnw and so limit itself.
-
-=======  =======  ================  =================
-Corner   vnw (V)  Forward bias (V)  Well current (µA)
-=======  =======  ================  =================
-ss_cold  0.592    0.485             < 0.001
-tt       0.755    0.436             0.00265
-ss_hot   0.664    0.411             1.92
-ff_cold  0.884    0.418             < 0.001
-=======  =======  ================  =================
+The pMOS n-wells of the gain stages sit on vnw, forward biased against vdd, and those of
+the TIA on vnwt, forward biased against vddt. The bias cell makes both, and the p-well
+bias vpw, as described under Body-bias generators below.
 
 The two tables below sweep the forward bias on a copy of one TIA half (36 µm nMOS at
 0.25 µm, 54 µm pMOS at 0.18 µm) and of one transconductor (17 units) from
@@ -215,6 +196,123 @@ At ss_cold 0.5 V of forward bias raises the TIA's Gm 1.5 times and the
 transconductor's 1.65 times, against 1.2 to 1.3 times at ff_cold, where the threshold
 is already low. The well current stays below 0.01 nA at the cold corners and reaches
 about 1.2 µA for the TIA half and 0.6 µA for the transconductor at 0.5 V and 125 °C.
+
+Body-bias generators
+--------------------
+
+The bias cell makes three well nets from the 20 µA reference: vnw for the gain-stage
+n-wells, vnwt for the TIA n-wells and vpw for the isolated p-wells of every signal
+nMOS. Each forward bias is set by the threshold of a replica at a current taken from
+ibias, so it falls with temperature and backs off at the fast process corner.
+
+vnw and vnwt come from two identical regulators, one on vdd and one on vddt. A divider
+of 6 + 4 rppd units runs from the rail to the well net, and its tap drives the gates of a
+pMOS replica whose source and well sit on the rail. The replica's drain current is turned
+by a cascoded nMOS mirror and compared at node x with 1.25 µA, one sixteenth of a 20 µA
+copy of ibias. x drives an nMOS sink from the well net to vss, so the loop holds the
+replica at 1.25 µA and the forward bias at (1 + 4/6) times the replica's source-gate
+voltage. The replica runs in weak inversion at about 0.08 µA per square, where that
+voltage falls with temperature, and scaled by 1.67 it falls about 1.2 mV/K. The divider
+carries 14 µA to 19 µA, which is the sink's standing current and keeps its gm up for the
+loop's second pole. A cap_cmim of 6 pF with about 10 kOhm in series compensates the loop
+across the sink (Miller), and 16 nMOS gate capacitors of 10 µm by 10 µm (about 15 pF)
+hold each well net against vss above the loop's crossing near 0.5 MHz. Each loop carries
+a 0 V source between the divider tap and the replica gates, which is the break of the
+stability testbench and a short in LVS.
+
+vpw is the gate-source voltage of an nMOS diode of four units at 20 µA from a pbias
+copy, about 1.5 µA per square. The p-well junctions draw only tens of nA, so the diode's
+1/gm of about 2 kOhm is driver enough, and 8 gate capacitors hold vpw against vss.
+
+A start-up circuit keeps the regulators from pulling the wells down before the rails are
+up. A pbias copy lifts en with the supply, and ready follows en through about 100 kOhm
+and 11 pF. Until ready passes mid-rail, a pMOS switch shorts each n-well net to its rail
+and an nMOS holds each sink gate low. The wells are then released with no forward bias
+and the loops pull them to their level, with no overshoot. Without ibias, en and ready
+stay low, the switches stay on and every junction is left unbiased.
+
+========  ===============  ==========================  ======  ==============================================================
+Block     Device           Size (µm)                   Units   Reason
+========  ===============  ==========================  ======  ==============================================================
+vnw       divider          rppd 1/13.5                 6 + 4   ratio 1.67 on the replica, standing current of the sink
+vnw       replica          pMOS 7.5/2, ng=2            4       weak inversion at 1.25 µA, sets the level
+vnw       mirror turn      nMOS 2/16                   1 + 1   long for matching at 1.25 µA
+vnw       cascodes         nMOS 2/1                    2       hold the copy while x swings from 0.35 V to 0.7 V
+vnw       cascode bias     nMOS 1/16                   1       diode at 1.25 µA
+vnw       reference        pMOS 4/4                    16 + 2  one sixteenth of a 20 µA copy into x and into the cascode bias
+vnw       sink             nMOS 4/0.5                  1       14 µA to 19 µA with no load, 180 µA at ss_hot with 150 µA pushed in
+vnw       compensation     cap_cmim 64 x 64            1       about 6 pF across the sink, crossing near 0.5 MHz
+vnw       zero resistor    rppd 1/40                   1       about 10 kOhm, moves the zero of the Miller capacitor
+vnw       decoupling       nMOS 10/10                  16      about 15 pF to vss
+vnwt      all devices      as vnw                              the same circuit on vddt
+vpw       source           pMOS 4/1                    1       20 µA from pbias
+vpw       diode            nMOS 6.6/2, ng=2            4       1.5 µA per square, sets the level
+vpw       decoupling       nMOS 10/10                  8       about 7 pF to vss
+start-up  en source        pMOS 4/0.5                  1       strong pbias copy, en within millivolts of vdd
+start-up  en pull-down     nMOS 0.15/40                1       leaves en low without ibias
+start-up  delay resistor   rppd 0.5/190                1       about 100 kOhm
+start-up  delay capacitor  nMOS 10/10                  10      about 11 pF, ready about 1 µs behind the supply
+start-up  inverter         pMOS 1/0.13, nMOS 0.5/0.13  1       hold is high until ready passes mid-rail
+start-up  switch           pMOS 2/0.13                 1       per regulator, shorts the well net to its rail
+start-up  sink hold        nMOS 1/1                    1       per regulator, holds the sink gate low
+========  ===============  ==========================  ======  ==============================================================
+
+Each level moves with one device size. 10 % more replica width lowers vnw's and vnwt's
+forward bias by 5 mV at ss_cold, 6 mV at tt and ff_cold and 8 mV at ss_hot. 10 % more
+width of the vpw diode lowers vpw by 6 mV at ss_cold and ff_cold, 7 mV at tt and 9 mV at
+ss_hot. One divider unit moved between the two sides changes the gain of 1.67 by about a
+tenth and is the coarse step.
+
+The levels at the DC operating point of the channel come from ``signoff sim
+signoff/funtia.toml wells`` with ``--samples 0``, the core on its schematic. They do not
+change between 0 and 200 µA of photocurrent by more than 0.1 mV. The junction ratio is
+the largest well or body junction current plus the current of the vertical bipolar,
+over the drain current, among the signal device groups (``wells`` testbench), given at
+0 and 200 µA. The power is the whole channel's supply power at the operating point.
+
+=======  ===========  ============  =======  =============  ==============  ============  ==================
+Corner   vnw fwd (V)  vnwt fwd (V)  vpw (V)  vnw sink (µA)  vnwt sink (µA)  Power (mW)    Junction ratio (%)
+=======  ===========  ============  =======  =============  ==============  ============  ==================
+ss_cold  0.715        0.714         0.368    18.7           18.6            4.71, 4.76    0.008, 0.009
+tt       0.574        0.574         0.300    16.3           16.2            14.82, 15.00  0.0015, 0.0019
+ss_hot   0.520        0.520         0.286    29.5           17.6            7.36, 7.39    0.52, 0.65
+ff_cold  0.562        0.561         0.295    17.6           17.7            30.20, 30.63  < 0.0001
+=======  ===========  ============  =======  =============  ==============  ============  ==================
+
+At ss_hot the vnw sink carries the divider's 14 µA and about 16 µA from the gain-stage
+n-wells. Over the sign-off's 30 mismatch samples at ss_hot and 200 µA the forward bias
+of vnw stays between 0.515 V and 0.524 V, that of vnwt between 0.516 V and 0.526 V, vpw
+between 0.281 V and 0.290 V, and the junction ratio at or below 0.81 %. The resistor
+corner moves the levels by 0.1 mV, because only ratios of rppd set them. With 150 µA
+pushed into vnw the forward bias falls by 1.6 mV at ss_hot, with 50 µA into vnwt by
+1.1 mV, and 2 µA drawn from vpw lowers it by 8.7 mV. Without ibias no well net
+carries more than 0.05 V of forward bias.
+
+The loops' phase margins from ``benches/stb.sp`` are 70.7° to 87.5° for vnw and 67.3°
+to 80.6° for vnwt, lowest at ff_cold. After a 1 µs supply ramp (``benches/startup.sp``)
+every forward bias rises to its final value without overshoot and stays within 5 mV of
+it from 4.2 µs (ff_cold) to 6.8 µs (ss_hot) after the ramp.
+
+The transfer from the vdd port to each well net, with the channel at its operating
+point, is given below at 10 MHz, 100 MHz and 1 GHz.
+
+=======  ===================  ===================  ===================
+Corner   vnw (dB)             vnwt (dB)            vpw (dB)
+=======  ===================  ===================  ===================
+ss_cold  -33.3, -32.4, -33.0  -39.3, -42.5, -60.2  -36.2, -40.5, -41.0
+tt       -32.1, -34.5, -35.3  -36.5, -44.8, -62.0  -37.4, -41.1, -41.8
+ss_hot   -10.1, -26.9, -33.0  -20.5, -38.4, -59.5  -35.1, -39.5, -40.0
+ff_cold  -36.4, -36.2, -37.5  -39.9, -45.8, -64.3  -38.6, -42.5, -43.3
+=======  ===================  ===================  ===================
+
+Below the loops' crossing both n-well nets follow their rails, as their level must. At
+ss_hot the forward-biased junctions of the gain stages tie vnw to vdd through about
+3 kOhm, which the 15 pF of decoupling overcomes only above about 5 MHz, so vnw still
+follows a third of the ripple at 10 MHz there. The supply-rejection testbench with five
+mismatch samples at ss_cold and ss_hot gives the same figures, within 0.2 dB, as with
+the three well nets held by ideal sources at the same levels. The generators add less
+than 0.001 µA to the input-referred noise at ss_hot and 200 µA, because their noise
+reaches both halves alike.
 
 TIA rail and dummy branch
 -------------------------
