@@ -19,13 +19,13 @@ T {about 100 kohm} 2480 980 0 0 0.4 0.4 {}
 T {about 11 pF, ready crosses the switch threshold about 1 us after the supply} 2480 1280 0 0 0.4 0.4 {}
 T {minimum inverter, hold is high until ready passes mid-rail} 3080 980 0 0 0.4 0.4 {}
 T {gain-stage n-well regulator, vnw against vdd} 1760 2160 0 0 0.4 0.4 {}
-T {the loop holds vdd - vnw at (1 + 4/6) times the vsg of the replica wrep at its current} 1760 2200 0 0 0.4 0.4 {}
+T {the loop holds vdd - vnw at (1 + 1/6) times the vsg of the replica wrep at its current} 1760 2200 0 0 0.4 0.4 {}
 T {10 % more replica width lowers the level by 5 mV cold and 8 mV at ss_hot} 1760 2240 0 0 0.4 0.4 {}
-T {divider vdd to vnw, 6 + 4 units of rppd 1u/13.5u, about 3.6 kohm each} 1760 2320 0 0 0.4 0.4 {}
-T {the ratio sets the gain of 1.67 on the replica vsg, and its 14 uA to 19 uA is the standing sink current} 1760 2360 0 0 0.4 0.4 {}
+T {divider vdd to vnw, 6 + 1 units of rppd 1u/13.5u, about 3.6 kohm each} 1760 2320 0 0 0.4 0.4 {}
+T {a gain of 1.17 on a denser replica keeps the gain-stage level flatter over temperature than the tia's} 1760 2360 0 0 0.4 0.4 {}
 T {0 V, the loop break of the stability testbench, short in lvs} 3240 2480 0 0 0.4 0.4 {}
-T {replica pmos, 4 units of 7.5u/2u ng=2, well on its own source} 1760 2680 0 0 0.4 0.4 {}
-T {weak inversion at about 0.08 uA per square, falls about 1.2 mV/K once scaled and follows the pmos vt} 1760 2720 0 0 0.4 0.4 {}
+T {replica pmos, 4 units of 0.9u/2u ng=2, well on its own source} 1760 2680 0 0 0.4 0.4 {}
+T {moderate inversion at about 0.7 uA per square, 0.61 V at ss_cold and 0.53 V at ss_hot once scaled, so the loads peak under 1 dB cold} 1760 2720 0 0 0.4 0.4 {}
 T {mirror turn wd1 to wm2, nmos 2u/16u, long for matching at 1.25 uA} 1760 3080 0 0 0.4 0.4 {}
 T {cascodes wk1 and wk2 2u/1u hold the copy as wx swings, biased by wkb 1u/16u} 1760 3120 0 0 0.4 0.4 {}
 T {reference: one copy of the 20 uA unit into 16 pmos units 4u/4u on vdd} 1760 3680 0 0 0.4 0.4 {}
@@ -54,14 +54,14 @@ T {sink 4u/0.5u, 14 uA to 19 uA with no load, about 180 uA with 150 uA pushed in
 T {keeps tx between 0.34 V and 0.72 V, inside the swing of the cascoded stage} 1760 7520 0 0 0.4 0.4 {}
 T {miller compensation, cap_cmim 64u x 64u (about 6 pF) with rppd 1u/40u} 2360 7480 0 0 0.4 0.4 {}
 T {crossing near 0.5 MHz, at least 60 degrees at every corner} 2360 7520 0 0 0.4 0.4 {}
-T {decoupling to vss, 16 x 10u/10u nmos, about 15 pF} 2960 7480 0 0 0.4 0.4 {}
-T {holds vnwt against vss above a few MHz} 2960 7520 0 0 0.4 0.4 {}
+T {decoupling to vddt, 16 x 10u/10u pmos, about 15 pF} 2960 7480 0 0 0.4 0.4 {}
+T {holds vnwt to vddt above a few MHz, since the tia sources sit on vddt} 2960 7520 0 0 0.4 0.4 {}
 T {start-up: tsw shorts the well to its rail and thx holds the sink gate low} 1760 7880 0 0 0.4 0.4 {}
 T {both are off in operation, with ready near vdd and hold at vss} 1760 7920 0 0 0.4 0.4 {}
 T {isolated p-well bias: vpw is the vgs of an nmos diode at 20 uA from a pbias copy} 1760 8600 0 0 0.4 0.4 {}
-T {4 units of 6.6u/2u ng=2 at 1.5 uA per square give 0.37 V at ss_cold and 0.29 V at ss_hot} 1760 8640 0 0 0.4 0.4 {}
+T {4 units of 2.5u/2u ng=2 at 4 uA per square give 0.44 V at ss_cold and 0.39 V at ss_hot} 1760 8640 0 0 0.4 0.4 {}
 T {a 10 % wider diode lowers the level by 6 mV cold and 9 mV at ss_hot} 1760 8680 0 0 0.4 0.4 {}
-T {decoupling to vss, 8 x 10u/10u nmos, about 7 pF at 0.29 V} 2760 8980 0 0 0.4 0.4 {}
+T {decoupling to vss, 8 x 10u/10u nmos, about 7 pF at 0.39 V} 2760 8980 0 0 0.4 0.4 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=nbias}
@@ -161,35 +161,26 @@ C {lab_pin.sym} 2360 2470 0 0 {name=l65 sig_type=std_logic lab=wa5}
 C {lab_pin.sym} 2360 2530 0 0 {name=l66 sig_type=std_logic lab=wm}
 C {sg13g2_pr/rppd.sym} 2480 2500 0 0 {name=wr6 w=1u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2480 2470 0 0 {name=l67 sig_type=std_logic lab=wm}
-C {lab_pin.sym} 2480 2530 0 0 {name=l68 sig_type=std_logic lab=wb1}
-C {sg13g2_pr/rppd.sym} 2600 2500 0 0 {name=wr7 w=1u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2600 2470 0 0 {name=l69 sig_type=std_logic lab=wb1}
-C {lab_pin.sym} 2600 2530 0 0 {name=l70 sig_type=std_logic lab=wb2}
-C {sg13g2_pr/rppd.sym} 2720 2500 0 0 {name=wr8 w=1u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2720 2470 0 0 {name=l71 sig_type=std_logic lab=wb2}
-C {lab_pin.sym} 2720 2530 0 0 {name=l72 sig_type=std_logic lab=wb3}
-C {sg13g2_pr/rppd.sym} 2840 2500 0 0 {name=wr9 w=1u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2840 2470 0 0 {name=l73 sig_type=std_logic lab=wb3}
-C {lab_pin.sym} 2840 2530 0 0 {name=l74 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 2480 2530 0 0 {name=l68 sig_type=std_logic lab=vnw}
 C {vsource.sym} 3160 2500 0 0 {name=Vwloop value=0 savecurrent=false lvs_ignore=short}
 C {lab_pin.sym} 3160 2470 0 0 {name=l75 sig_type=std_logic lab=wg}
 C {lab_pin.sym} 3160 2530 0 0 {name=l76 sig_type=std_logic lab=wm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2800 0 0 {name=wrep0 l=2u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2800 0 0 {name=wrep0 l=2u w=0.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 2800 0 0 {name=l77 sig_type=std_logic lab=wg}
 C {lab_pin.sym} 1820 2770 0 1 {name=l78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 2830 0 1 {name=l79 sig_type=std_logic lab=wd}
 C {lab_pin.sym} 1820 2800 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2800 0 0 {name=wrep1 l=2u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2800 0 0 {name=wrep1 l=2u w=0.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 2800 0 0 {name=l81 sig_type=std_logic lab=wg}
 C {lab_pin.sym} 2020 2770 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 2830 0 1 {name=l83 sig_type=std_logic lab=wd}
 C {lab_pin.sym} 2020 2800 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2800 0 0 {name=wrep2 l=2u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2800 0 0 {name=wrep2 l=2u w=0.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 2800 0 0 {name=l85 sig_type=std_logic lab=wg}
 C {lab_pin.sym} 2220 2770 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 2830 0 1 {name=l87 sig_type=std_logic lab=wd}
 C {lab_pin.sym} 2220 2800 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2800 0 0 {name=wrep3 l=2u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2800 0 0 {name=wrep3 l=2u w=0.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 2800 0 0 {name=l89 sig_type=std_logic lab=wg}
 C {lab_pin.sym} 2420 2770 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 2830 0 1 {name=l91 sig_type=std_logic lab=wd}
@@ -524,11 +515,11 @@ C {lab_pin.sym} 2400 7630 0 0 {name=l348 sig_type=std_logic lab=tz}
 C {sg13g2_pr/cap_cmim.sym} 2600 7600 0 0 {name=tcc model=cap_cmim w=64u l=64u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 7570 0 0 {name=l349 sig_type=std_logic lab=tz}
 C {lab_pin.sym} 2600 7630 0 0 {name=l350 sig_type=std_logic lab=vnwt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 7600 0 0 {name=tcd l=10u w=10u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 7600 0 0 {name=tcd l=10u w=10u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 7600 0 0 {name=l351 sig_type=std_logic lab=vnwt}
-C {lab_pin.sym} 3020 7570 0 1 {name=l352 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 7630 0 1 {name=l353 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 7600 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 7570 0 1 {name=l352 sig_type=std_logic lab=vddt}
+C {lab_pin.sym} 3020 7630 0 1 {name=l353 sig_type=std_logic lab=vddt}
+C {lab_pin.sym} 3020 7600 0 1 {name=l354 sig_type=std_logic lab=vddt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 8000 0 0 {name=thx l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 8000 0 0 {name=l355 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1820 7970 0 1 {name=l356 sig_type=std_logic lab=tx}
@@ -544,22 +535,22 @@ C {lab_pin.sym} 1780 8800 0 0 {name=l363 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1820 8770 0 1 {name=l364 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 8830 0 1 {name=l365 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 1820 8800 0 1 {name=l366 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 9100 0 0 {name=bd0 l=2u w=6.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 9100 0 0 {name=bd0 l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 9100 0 0 {name=l367 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 1820 9070 0 1 {name=l368 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 1820 9130 0 1 {name=l369 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 9100 0 1 {name=l370 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 9100 0 0 {name=bd1 l=2u w=6.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 9100 0 0 {name=bd1 l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 9100 0 0 {name=l371 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2020 9070 0 1 {name=l372 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2020 9130 0 1 {name=l373 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 9100 0 1 {name=l374 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 9100 0 0 {name=bd2 l=2u w=6.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 9100 0 0 {name=bd2 l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 9100 0 0 {name=l375 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2220 9070 0 1 {name=l376 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2220 9130 0 1 {name=l377 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 9100 0 1 {name=l378 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 9100 0 0 {name=bd3 l=2u w=6.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 9100 0 0 {name=bd3 l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 9100 0 0 {name=l379 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2420 9070 0 1 {name=l380 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2420 9130 0 1 {name=l381 sig_type=std_logic lab=vss}
