@@ -45,19 +45,20 @@ Block       Device                  W/L (µm)               Units  Reason
 ==========  ======================  =====================  =====  ===============================================
 core        TIA nMOS                3/0.25, ng=2           12     lower threshold than 0.18 µm at ss_cold
 core        TIA pMOS                4.5/0.18, ng=3         12     trip near mid-rail with the forward bias
-core        RF                      rppd 1/3.85            1      about 1.06 kOhm at tt, for Zt and noise
-core        rail resistor           rppd 2/1               8      about 20 Ohm, 12 mV drop at ss_cold
-core        rail decoupling         nMOS 10/10, ng=2       36     about 50 pF, rail corner near 150 MHz
+core        RF                      rppd 1/3.27            1      about 0.90 kOhm at tt, bandwidth at ss_hot
+core        rail resistor           rppd 2/0.5             10     about 10 Ohm, 13 mV drop at ss_cold
+core        rail decoupling         nMOS 10/10, ng=2       68     about 95 pF, rail corner near 170 MHz
 core        dummy MOS               nMOS 0.8/1.2           8      gate at vpd, inverted at every corner
 core        dummy MIM               cap_cmim 8 x 8         1      about 97 fF, moves against the MOS share
 core        dummy series            rppd 4/0.5             1      the photodiode's 50 Ohm
 gain        transconductor          1/0.18 and 1.5/0.13    17     nominal gain 17/(24 - 12)
 gain        load                    1/0.18 and 1.5/0.13    24     nominal common-mode gain 17/(24 + 12)
 gain        cross-coupled           1/0.18 and 1.5/0.13    12     raises the differential gain only
-gain        load gate resistor      rppd 0.5/0.93          1      about 610 Ohm, peaking at the slow corners
-gain        gate resistor shunt     nMOS 3/0.13            8      on at the fast corners only
-bias        n-well replica          pMOS 7.5/2, ng=2       4      sets vnw and vnwt (Body-bias generators)
-bias        p-well diode            nMOS 6.6/2, ng=2       4      sets vpw (Body-bias generators)
+gain        load gate resistor      rppd 1/1.15            1      about 360 Ohm, peaking under 1 dB at ss_cold
+gain        gate resistor shunt     nMOS 2.55/0.13         8      on at ss_hot and the fast corners
+bias        n-well replica          pMOS 7.5/2, ng=2       4      sets vnwt (Body-bias generators)
+bias        n-well replica          pMOS 0.9/2, ng=2       4      sets vnw (Body-bias generators)
+bias        p-well diode            nMOS 2.5/2, ng=2       4      sets vpw (Body-bias generators)
 bias        nbias decoupling        nMOS 10/10             4      about 4.5 pF, keeps ripple off the tail
 outbuf      follower                nMOS 2.5/0.13          8      about 300 uA, 10 GHz on 50 fF
 ==========  ======================  =====================  =====  ===============================================
@@ -205,23 +206,33 @@ n-wells, vnwt for the TIA n-wells and vpw for the isolated p-wells of every sign
 nMOS. Each forward bias is set by the threshold of a replica at a current taken from
 ibias, so it falls with temperature and backs off at the fast process corner.
 
-vnw and vnwt come from two identical regulators, one on vdd and one on vddt. A divider
-of 6 + 4 rppd units runs from the rail to the well net, and its tap drives the gates of a
-pMOS replica whose source and well sit on the rail. The replica's drain current is turned
+vnw and vnwt come from two regulators of the same circuit, one on vdd and one on vddt.
+A divider of rppd units runs from the rail to the well net, and its tap drives the gates
+of a pMOS replica whose source and well sit on the rail. The replica's drain current is turned
 by a cascoded nMOS mirror and compared at node x with 1.25 µA, one sixteenth of a 20 µA
 copy of ibias. x drives an nMOS sink from the well net to vss, so the loop holds the
-replica at 1.25 µA and the forward bias at (1 + 4/6) times the replica's source-gate
-voltage. The replica runs in weak inversion at about 0.08 µA per square, where that
-voltage falls with temperature, and scaled by 1.67 it falls about 1.2 mV/K. The divider
+replica at 1.25 µA and the forward bias at a fixed multiple of the replica's source-gate
+voltage. For vnwt the divider is 6 + 4 units and the replica (4 units of 7.5 µm by 2 µm)
+runs in weak inversion at about 0.08 µA per square, where that voltage falls with
+temperature, and scaled by 1.67 it falls about 1.2 mV/K. For vnw the divider is 6 + 1
+units and the replica is 4 units of 0.9 µm by 2 µm, in moderate inversion at about
+0.7 µA per square, so the gain-stage level, scaled by 1.17, falls only about 0.5 mV/K.
+The gain-stage loads peak more as their forward bias rises, so a gain-stage level as
+steep as the TIA's would hold the peaking at ss_cold over 1 dB with any load-gate
+resistor that still gives the bandwidth at ss_hot. The divider
 carries 14 µA to 19 µA, which is the sink's standing current and keeps its gm up for the
 loop's second pole. A cap_cmim of 6 pF with about 10 kOhm in series compensates the loop
 across the sink (Miller), and 16 nMOS gate capacitors of 10 µm by 10 µm (about 15 pF)
-hold each well net against vss above the loop's crossing near 0.5 MHz. Each loop carries
+hold vnw against vss above the loop's crossing near 0.5 MHz. The same number of pMOS
+gate capacitors hold vnwt to vddt instead, because the TIA sources sit on vddt: with
+vnwt held against vss the worst supply-rejection sample at ss_cold was 3 dB to 4 dB
+worse (Design failures, TIA wells held against vss). Each loop carries
 a 0 V source between the divider tap and the replica gates, which is the break of the
 stability testbench and a short in LVS.
 
 vpw is the gate-source voltage of an nMOS diode of four units at 20 µA from a pbias
-copy, about 1.5 µA per square. The p-well junctions draw only tens of nA, so the diode's
+copy, about 4 µA per square, where it falls less with temperature than in weak
+inversion (0.44 V at ss_cold, 0.39 V at ss_hot). The p-well junctions draw only tens of nA, so the diode's
 1/gm of about 2 kOhm is driver enough, and 8 gate capacitors hold vpw against vss.
 
 A start-up circuit keeps the regulators from pulling the wells down before the rails are
@@ -234,8 +245,8 @@ stay low, the switches stay on and every junction is left unbiased.
 ========  ===============  ==========================  ======  ==============================================================
 Block     Device           Size (µm)                   Units   Reason
 ========  ===============  ==========================  ======  ==============================================================
-vnw       divider          rppd 1/13.5                 6 + 4   ratio 1.67 on the replica, standing current of the sink
-vnw       replica          pMOS 7.5/2, ng=2            4       weak inversion at 1.25 µA, sets the level
+vnw       divider          rppd 1/13.5                 6 + 1   ratio 1.17 on the replica, standing current of the sink
+vnw       replica          pMOS 0.9/2, ng=2            4       moderate inversion at 1.25 µA, sets the level
 vnw       mirror turn      nMOS 2/16                   1 + 1   long for matching at 1.25 µA
 vnw       cascodes         nMOS 2/1                    2       hold the copy while x swings from 0.35 V to 0.7 V
 vnw       cascode bias     nMOS 1/16                   1       diode at 1.25 µA
@@ -244,9 +255,12 @@ vnw       sink             nMOS 4/0.5                  1       14 µA to 19 µA 
 vnw       compensation     cap_cmim 64 x 64            1       about 6 pF across the sink, crossing near 0.5 MHz
 vnw       zero resistor    rppd 1/40                   1       about 10 kOhm, moves the zero of the Miller capacitor
 vnw       decoupling       nMOS 10/10                  16      about 15 pF to vss
-vnwt      all devices      as vnw                              the same circuit on vddt
+vnwt      divider          rppd 1/13.5                 6 + 4   ratio 1.67 on the replica
+vnwt      replica          pMOS 7.5/2, ng=2            4       weak inversion at 1.25 µA, sets the level
+vnwt      decoupling       pMOS 10/10                  16      about 15 pF to vddt
+vnwt      other devices    as vnw                              the same circuit on vddt
 vpw       source           pMOS 4/1                    1       20 µA from pbias
-vpw       diode            nMOS 6.6/2, ng=2            4       1.5 µA per square, sets the level
+vpw       diode            nMOS 2.5/2, ng=2            4       4 µA per square, sets the level
 vpw       decoupling       nMOS 10/10                  8       about 7 pF to vss
 start-up  en source        pMOS 4/0.5                  1       strong pbias copy, en within millivolts of vdd
 start-up  en pull-down     nMOS 0.15/40                1       leaves en low without ibias
@@ -257,11 +271,10 @@ start-up  switch           pMOS 2/0.13                 1       per regulator, sh
 start-up  sink hold        nMOS 1/1                    1       per regulator, holds the sink gate low
 ========  ===============  ==========================  ======  ==============================================================
 
-Each level moves with one device size. 10 % more replica width lowers vnw's and vnwt's
-forward bias by 5 mV at ss_cold, 6 mV at tt and ff_cold and 8 mV at ss_hot. 10 % more
-width of the vpw diode lowers vpw by 6 mV at ss_cold and ff_cold, 7 mV at tt and 9 mV at
-ss_hot. One divider unit moved between the two sides changes the gain of 1.67 by about a
-tenth and is the coarse step.
+Each level moves with one device size. 10 % more replica width lowers vnwt's forward
+bias by 5 mV at ss_cold, 6 mV at tt and ff_cold and 8 mV at ss_hot (measured on the
+weak-inversion replica, 4 units of 7.5 µm). One divider unit moved between the two sides
+is the coarse step. The vpw diode's width sets vpw in the same way.
 
 The levels at the DC operating point of the channel come from ``signoff sim
 signoff/funtia.toml wells`` with ``--samples 0``, the core on its schematic. They do not
