@@ -54,7 +54,7 @@ corners: environment deps netlists $(CORE_GDS)
 crossed: environment deps netlists $(CORE_GDS)
 	$(PYTHON) benches/crossed.py -j $(or $(JOBS),4)
 
-test: pytest signoff
+test: pytest isolation signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -130,39 +130,27 @@ end
 echo "worst junction unit: $worst"
 print fwd_nw_v fwd_nwt_v fwd_pw_v sink_nw_ua sink_nwt_ua source_pw_ua vddt_drop_mv supply_mw junction_ratio_pct
 
-* The load step and the zero-bias point do not depend on the photocurrent and run at iavg = 0 only.
+
+
+* The load steps do not depend on the photocurrent and run at iavg = 0 only.
 if iavg = 0
 
 * 150 uA pushed into vnw, 50 uA into vnwt (the tia wells' share) and 2 uA drawn from vpw; each
-* figure is the fall of forward bias from the unloaded point
-  alter iload_nw dc=150u
-  alter iload_nwt dc=50u
-  alter iload_pw dc=2u
-  op
-  let load_nw_mv = -1000*(v(vdd) - v(xdut.xchannel.vnw) - op1.fwd_nw_v)
-  let load_nwt_mv = -1000*(v(xdut.xchannel.vddt) - v(xdut.xchannel.vnwt) - op1.fwd_nwt_v)
-  let load_pw_mv = -1000*(v(xdut.xchannel.vpw) - op1.fwd_pw_v)
-  print load_nw_mv load_nwt_mv load_pw_mv
-  alter iload_nw dc=0
-  alter iload_nwt dc=0
-  alter iload_pw dc=0
+* figure is the fall of forward bias from the unloaded point. Each load is a dc sweep from zero,
+* because a single operating point with the whole step does not converge at tt and ss_cold.
+  dc iload_nw 0 150u 15u
+  let last = length(v(vdd)) - 1
+  let load_nw_mv = -1000*(v(vdd)[last] - v(xdut.xchannel.vnw)[last] - op1.fwd_nw_v)
+  print load_nw_mv
+  dc iload_nwt 0 50u 5u
+  let last = length(v(vdd)) - 1
+  let load_nwt_mv = -1000*(v(xdut.xchannel.vddt)[last] - v(xdut.xchannel.vnwt)[last] - op1.fwd_nwt_v)
+  print load_nwt_mv
+  dc iload_pw 0 2u 0.2u
+  let last = length(v(vdd)) - 1
+  let load_pw_mv = -1000*(v(xdut.xchannel.vpw)[last] - op1.fwd_pw_v)
+  print load_pw_mv
 
-* Without the bias current every junction must be left unbiased. At ss_cold the unbiased channel
-* has no direct operating point and ngspice falls back to its transient one, which is a power-up
-* with ibias at zero.
-  alter ibias dc=0
-  op
-  let off_nw = v(vdd) - v(xdut.xchannel.vnw)
-  let off_nwt = v(xdut.xchannel.vddt) - v(xdut.xchannel.vnwt)
-  let off_pw = v(xdut.xchannel.vpw)
-  let fwd_off_max_v = off_nw
-  if off_nwt > fwd_off_max_v
-    let fwd_off_max_v = off_nwt
-  end
-  if off_pw > fwd_off_max_v
-    let fwd_off_max_v = off_pw
-  end
-  print off_nw off_nwt off_pw fwd_off_max_v
 end
 .endc
 .end

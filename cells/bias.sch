@@ -34,8 +34,8 @@ T {sink 4u/0.5u, 14 uA to 19 uA with no load, about 180 uA with 150 uA pushed in
 T {keeps wx between 0.34 V and 0.72 V, inside the swing of the cascoded stage} 1760 4320 0 0 0.4 0.4 {}
 T {miller compensation, cap_cmim 64u x 64u (about 6 pF) with rppd 1u/40u} 2360 4280 0 0 0.4 0.4 {}
 T {crossing near 0.5 MHz, at least 60 degrees at every corner} 2360 4320 0 0 0.4 0.4 {}
-T {decoupling to vss, 16 x 10u/10u nmos, about 15 pF} 2960 4280 0 0 0.4 0.4 {}
-T {holds vnw against vss above a few MHz} 2960 4320 0 0 0.4 0.4 {}
+T {decoupling to vdd, 16 x 10u/10u pmos, about 15 pF} 2960 4280 0 0 0.4 0.4 {}
+T {holds vnw to vdd above a few MHz, since the gain-stage sources sit on vdd} 2960 4320 0 0 0.4 0.4 {}
 T {start-up: wsw shorts the well to its rail and whx holds the sink gate low} 1760 4680 0 0 0.4 0.4 {}
 T {both are off in operation, with ready near vdd and hold at vss} 1760 4720 0 0 0.4 0.4 {}
 T {tia n-well regulator, vnwt against vddt} 1760 5360 0 0 0.4 0.4 {}
@@ -58,8 +58,8 @@ T {decoupling to vddt, 16 x 10u/10u pmos, about 15 pF} 2960 7480 0 0 0.4 0.4 {}
 T {holds vnwt to vddt above a few MHz, since the tia sources sit on vddt} 2960 7520 0 0 0.4 0.4 {}
 T {start-up: tsw shorts the well to its rail and thx holds the sink gate low} 1760 7880 0 0 0.4 0.4 {}
 T {both are off in operation, with ready near vdd and hold at vss} 1760 7920 0 0 0.4 0.4 {}
-T {isolated p-well bias: vpw is the vgs of an nmos diode at 20 uA from a pbias copy} 1760 8600 0 0 0.4 0.4 {}
-T {4 units of 2.5u/2u ng=2 at 4 uA per square give 0.44 V at ss_cold and 0.39 V at ss_hot} 1760 8640 0 0 0.4 0.4 {}
+T {isolated p-well bias: vpw is the vgs of an nmos diode at 40 uA from a pbias copy} 1760 8600 0 0 0.4 0.4 {}
+T {4 units of 5u/2u ng=2 at 4 uA per square give 0.44 V at ss_cold and 0.39 V at ss_hot} 1760 8640 0 0 0.4 0.4 {}
 T {a 10 % wider diode lowers the level by 6 mV cold and 9 mV at ss_hot} 1760 8680 0 0 0.4 0.4 {}
 T {decoupling to vss, 8 x 10u/10u nmos, about 7 pF at 0.39 V} 2760 8980 0 0 0.4 0.4 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=vdd}
@@ -316,11 +316,11 @@ C {lab_pin.sym} 2400 4430 0 0 {name=l194 sig_type=std_logic lab=wz}
 C {sg13g2_pr/cap_cmim.sym} 2600 4400 0 0 {name=wcc model=cap_cmim w=64u l=64u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 4370 0 0 {name=l195 sig_type=std_logic lab=wz}
 C {lab_pin.sym} 2600 4430 0 0 {name=l196 sig_type=std_logic lab=vnw}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 4400 0 0 {name=wcd l=10u w=10u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 4400 0 0 {name=wcd l=10u w=10u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 4400 0 0 {name=l197 sig_type=std_logic lab=vnw}
-C {lab_pin.sym} 3020 4370 0 1 {name=l198 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 4430 0 1 {name=l199 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 4400 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 4370 0 1 {name=l198 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 4430 0 1 {name=l199 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 4400 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4800 0 0 {name=whx l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 4800 0 0 {name=l201 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1820 4770 0 1 {name=l202 sig_type=std_logic lab=wx}
@@ -530,27 +530,27 @@ C {lab_pin.sym} 2180 8000 0 0 {name=l359 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 2220 7970 0 1 {name=l360 sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 2220 8030 0 1 {name=l361 sig_type=std_logic lab=vnwt}
 C {lab_pin.sym} 2220 8000 0 1 {name=l362 sig_type=std_logic lab=vddt}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 8800 0 0 {name=bs l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 8800 0 0 {name=bs l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 8800 0 0 {name=l363 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1820 8770 0 1 {name=l364 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 8830 0 1 {name=l365 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 1820 8800 0 1 {name=l366 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 9100 0 0 {name=bd0 l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 9100 0 0 {name=bd0 l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 9100 0 0 {name=l367 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 1820 9070 0 1 {name=l368 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 1820 9130 0 1 {name=l369 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 9100 0 1 {name=l370 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 9100 0 0 {name=bd1 l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 9100 0 0 {name=bd1 l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 9100 0 0 {name=l371 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2020 9070 0 1 {name=l372 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2020 9130 0 1 {name=l373 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 9100 0 1 {name=l374 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 9100 0 0 {name=bd2 l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 9100 0 0 {name=bd2 l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 9100 0 0 {name=l375 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2220 9070 0 1 {name=l376 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2220 9130 0 1 {name=l377 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 9100 0 1 {name=l378 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 9100 0 0 {name=bd3 l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 9100 0 0 {name=bd3 l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 9100 0 0 {name=l379 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2420 9070 0 1 {name=l380 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 2420 9130 0 1 {name=l381 sig_type=std_logic lab=vss}

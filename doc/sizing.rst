@@ -58,7 +58,7 @@ gain        load gate resistor      rppd 1/1.15            1      about 360 Ohm,
 gain        gate resistor shunt     nMOS 2.55/0.13         8      on at ss_hot and the fast corners
 bias        n-well replica          pMOS 7.5/2, ng=2       4      sets vnwt (Body-bias generators)
 bias        n-well replica          pMOS 0.9/2, ng=2       4      sets vnw (Body-bias generators)
-bias        p-well diode            nMOS 2.5/2, ng=2       4      sets vpw (Body-bias generators)
+bias        p-well diode            nMOS 5/2, ng=2         4      sets vpw (Body-bias generators)
 bias        nbias decoupling        nMOS 10/10             4      about 4.5 pF, keeps ripple off the tail
 outbuf      follower                nMOS 2.5/0.13          8      about 300 uA, 10 GHz on 50 fF
 ==========  ======================  =====================  =====  ===============================================
@@ -222,15 +222,15 @@ steep as the TIA's would hold the peaking at ss_cold over 1 dB with any load-gat
 resistor that still gives the bandwidth at ss_hot. The divider
 carries 14 µA to 19 µA, which is the sink's standing current and keeps its gm up for the
 loop's second pole. A cap_cmim of 6 pF with about 10 kOhm in series compensates the loop
-across the sink (Miller), and 16 nMOS gate capacitors of 10 µm by 10 µm (about 15 pF)
-hold vnw against vss above the loop's crossing near 0.5 MHz. The same number of pMOS
-gate capacitors hold vnwt to vddt instead, because the TIA sources sit on vddt: with
-vnwt held against vss the worst supply-rejection sample at ss_cold was 3 dB to 4 dB
-worse (Design failures, TIA wells held against vss). Each loop carries
+across the sink (Miller), and 16 pMOS gate capacitors of 10 µm by 10 µm (about 15 pF)
+tie each well net to its own rail above the loop's crossing near 0.5 MHz, vnw to vdd and
+vnwt to vddt, because the pMOS sources sit on those rails. With the wells held against
+vss the worst supply-rejection samples were 1 dB to 4 dB worse (Design failures, Wells
+held against vss). Each loop carries
 a 0 V source between the divider tap and the replica gates, which is the break of the
 stability testbench and a short in LVS.
 
-vpw is the gate-source voltage of an nMOS diode of four units at 20 µA from a pbias
+vpw is the gate-source voltage of an nMOS diode of four units at 40 µA from a pbias
 copy, about 4 µA per square, where it falls less with temperature than in weak
 inversion (0.44 V at ss_cold, 0.39 V at ss_hot). The p-well junctions draw only tens of nA, so the diode's
 1/gm of about 2 kOhm is driver enough, and 8 gate capacitors hold vpw against vss.
@@ -254,13 +254,13 @@ vnw       reference        pMOS 4/4                    16 + 2  one sixteenth of 
 vnw       sink             nMOS 4/0.5                  1       14 µA to 19 µA with no load, 180 µA at ss_hot with 150 µA pushed in
 vnw       compensation     cap_cmim 64 x 64            1       about 6 pF across the sink, crossing near 0.5 MHz
 vnw       zero resistor    rppd 1/40                   1       about 10 kOhm, moves the zero of the Miller capacitor
-vnw       decoupling       nMOS 10/10                  16      about 15 pF to vss
+vnw       decoupling       pMOS 10/10                  16      about 15 pF to vdd
 vnwt      divider          rppd 1/13.5                 6 + 4   ratio 1.67 on the replica
 vnwt      replica          pMOS 7.5/2, ng=2            4       weak inversion at 1.25 µA, sets the level
 vnwt      decoupling       pMOS 10/10                  16      about 15 pF to vddt
 vnwt      other devices    as vnw                              the same circuit on vddt
-vpw       source           pMOS 4/1                    1       20 µA from pbias
-vpw       diode            nMOS 2.5/2, ng=2            4       4 µA per square, sets the level
+vpw       source           pMOS 8/1                    1       40 µA from pbias
+vpw       diode            nMOS 5/2, ng=2              4       4 µA per square, sets the level
 vpw       decoupling       nMOS 10/10                  8       about 7 pF to vss
 start-up  en source        pMOS 4/0.5                  1       strong pbias copy, en within millivolts of vdd
 start-up  en pull-down     nMOS 0.15/40                1       leaves en low without ibias
