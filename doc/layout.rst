@@ -9,8 +9,8 @@ the GDS and runs ``signoff run signoff/core.toml``.
 
 .. image:: core_layout.png
 
-The drawn cell measures 145.1 um by 137.2 um (19,906 um2), inside the 150 um by 150 um that the
-architecture allows for the core. The rail capacitors take the lower half of the cell. The nMOS of both TIAs
+The drawn cell measures 148.1 um by 201.7 um (29,882 um2). The rail capacitors take the lower 40 % of the
+cell, because the 10 Ohm rail filter needs about 95 pF to keep its corner near 170 MHz. The nMOS of both TIAs
 and of the gain stage sit in two isolated p-wells on vpw, and the picture leaves out nBuLay.
 
 Floorplan
@@ -26,7 +26,7 @@ are stacked in one block, listed here from the bottom.
    * - Level
      - Contents
    * - rail bank
-     - 36 nMOS gate capacitors of 10 um by 10 um (2 fingers), 9 rows of 4 between vss rails, gates on vddt
+     - 68 nMOS gate capacitors of 10 um by 10 um (2 fingers), 17 rows of 4 between vss rails, gates on vddt
        tracks
    * - ring rail
      - lower side of the TIA island ring, ntap1 every 3 um on vddt
@@ -58,7 +58,7 @@ are stacked in one block, listed here from the bottom.
    * - vdd rail
      - Metal1 on vdd, with a line of ntap1 on vnw above it
    * - shunt banks
-     - 8 nMOS of 3 um by 0.13 um and the load-gate rppd for each half, at the two upper corners
+     - 8 nMOS of 2.55 um by 0.13 um and the load-gate rppd for each half, at the two upper corners
 
 Gain units are pMOS 1.5 um by 0.13 um and nMOS 1 um by 0.18 um. The source stripes of a row cross a
 0.9 um gap to their rail, and the drains of the row rise through a via stack to two Metal3 tracks drawn
@@ -98,9 +98,9 @@ Metal4 straps, placed mirrored about the centre:
      - both lines of vnw taps
      - 0.35 and 0.85
 
-The eight rppd of 2 um by 1 um that feed vddt stand four on each side of the stack, level with the rails,
+The ten rppd of 2 um by 0.5 um that feed vddt stand five on each side of the stack, level with the rails,
 with one end on the vddt rail and the other on the vdd rail. The rail bank sits directly below the TIA, and
-six Metal4 straps carry vddt straight down to its nine gate tracks.
+six Metal4 straps carry vddt straight down to its gate tracks.
 
 The feedback resistors hang from the lower ends of the tp and tn spines, so pdin and dmin leave the cell at
 the lower corners of the stack by the same route. The dummy branch continues the dmin route downwards
@@ -223,8 +223,8 @@ in the channel sees the pMOS row in one block and the nMOS row in the other.
 Shunt banks
 -----------
 
-Each half's load gate is fed from the half's output through rppd of 0.5 um by 0.93 um with eight nMOS of
-3 um by 0.13 um across it (gate at vdd). The eight nMOS stand in a row at the upper corner of the stack,
+Each half's load gate is fed from the half's output through rppd of 1 um by 1.15 um with eight nMOS of
+2.55 um by 0.13 um across it (gate at vdd). The eight nMOS stand in a row at the upper corner of the stack,
 their drains on a Metal2 bar joined to the half's output spine and their sources on a Metal1 bar, with the
 rppd at the inner end of the row. On the photodiode half the source bar is the port lf1. On the dummy half
 it runs out to the lgn1 spine. A row of ptap1 above each bank keeps its nMOS within the 20 um of LU.b.
@@ -240,8 +240,8 @@ on the dmx rail and its bottom plate on both vpd tracks.
 Wiring capacitance
 ------------------
 
-The extraction holds 1,158 fF of wiring capacitance, 518 fF of which is vddt to vss in the rail bank and
-adds to its 50 pF. The differential nets are listed below.
+The extraction holds 1,602 fF of wiring capacitance, 961 fF of which is vddt to vss in the rail bank and
+adds to its 95 pF. The differential nets are listed below.
 
 .. list-table:: Extracted coupling of the differential nets (fF)
    :header-rows: 1
@@ -268,22 +268,22 @@ adds to its 50 pF. The differential nets are listed below.
      - 8.4
      - 9.4 (lg1)
    * - g1p
-     - 114.1
+     - 113.7
      - 37.8
      - 28.3
      - 2.3
      - 20.2
      - 11.2 (lg1)
    * - g1n
-     - 114.8
+     - 114.3
      - 37.1
      - 28.4
      - 2.2
      - 20.2
-     - 16.5 (lgn1)
+     - 16.0 (lgn1)
 
 Wires over an island or a ring couple to vpw or vddt where they would couple to vss over the substrate.
-The top level ties lg1 to lf1, and the two together carry 57.0 fF against 59.1 fF for lgn1.
+The top level ties lg1 to lf1, and the two together carry 56.5 fF against 58.6 fF for lgn1.
 
 Ports
 -----

@@ -150,7 +150,7 @@ and then longer model eyes at 0, 100 and 200 uA, with and without 50 mV of 100 M
 `runs/eye_*.csv` and `doc/eye_tt.png`. It also compares the noise-free model eye at tt with a short
 transistor PRBS-7 run under the same ripple, core extracted and other cells schematic (`runs/eye_compare.csv`
 from `make eye` on commit 674cd2d: 86.5 % from the model, 87.4 % from the transistors). `make eye` has not
-been rerun since the centring reference and the gain 2 load changed. For a designer's sample runs,
+been rerun since the centring reference, the gain 2 load and the body bias changed. For a designer's sample runs,
 `signoff sim signoff/funtia.toml leak --samples 30` splits the supply leak into each stage's own share. No row
 reads it.
 
