@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "benches/crossed.toml"
-BENCHES = ["ac", "stb", "offset", "startup", "psrr", "noise"]
+BENCHES = ["ac", "stb", "offset", "startup", "psrr", "noise", "wells"]
 
 # prbs is long, so it runs at the crossings that stress the eye most
 PRBS_CORNERS = ["sf_cold_lv_wcs", "fs_cold_lv_wcs", "ss_cold_lv_bcs", "ff_hot_lv_bcs"]
