@@ -331,8 +331,8 @@ Verification
 differential bandwidth (tp - tn) from ``benches/core.sp``. That testbench drives the core through the
 channel's photodiode model (200 fF and 50 Ohm) with no photocurrent. It ties tiap to pdin, tian to dmin and
 lg1 to lf1 as the top level does, biases vnw, vnwt and vpw from the bias cell with 20 uA, and loads g1p
-and g1n with the gain cell itself. The limit of 1.39 GHz is 0.8 of the schematic's worst corner before the
-body bias (1.74 GHz at ss_cold).
+and g1n with the gain cell itself. The limit of 1.68 GHz is 0.8 of the schematic's worst corner with the body
+bias (2.107 GHz at ss_hot), so wiring that costs the TIA more than a fifth of its bandwidth fails.
 
 The layout draws the dummy branch with nMOS capacitors and no n-well junction, and the results below were
 run against the schematic of that dummy. LVS stops on any earlier schematic that still holds the isolbox
@@ -350,7 +350,7 @@ Xjd, because no extraction can match it.
    * - pex
      - pass
    * - tia_bw
-     - pass, 1.872 GHz worst (ss_hot)
+     - pass, 2.061 GHz worst (ss_hot)
    * - faults
      - pass, rd_against_rfn caught by drc
    * - verdict
@@ -365,25 +365,25 @@ Xjd, because no extraction can match it.
      - Change
      - Transimpedance (dBOhm)
    * - tt
-     - 2.401
-     - 2.412
-     - +0.5 %
-     - 59.6
+     - 2.652
+     - 2.656
+     - +0.2 %
+     - 58.2
    * - ss_cold
-     - 1.962
-     - 1.961
-     - -0.1 %
-     - 60.2
+     - 2.256
+     - 2.238
+     - -0.8 %
+     - 58.8
    * - ss_hot
-     - 1.920
-     - 1.872
-     - -2.5 %
-     - 60.2
+     - 2.107
+     - 2.061
+     - -2.2 %
+     - 58.8
    * - ff_cold
-     - 2.771
-     - 2.874
-     - +3.7 %
-     - 58.9
+     - 3.100
+     - 3.202
+     - +3.3 %
+     - 57.5
 
 The schematic column is run with ``--schematic``. The transimpedance is the same on both to the digit
 shown. At ff_cold the extracted TIA is faster than its schematic. The cause has not been traced.
