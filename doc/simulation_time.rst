@@ -31,6 +31,36 @@ configuration and the channel's with its planted faults. The runs above make 6,2
 about 1,260 s, is the faults, the core and the tests. With every bench at its budget the whole run stays
 under 145 CPU-minutes, so a configuration that comes later must first make these decks cheaper.
 
+Body bias
+---------
+
+The body-bias revision made every operating point dearer: the bias cell grew from about 15 devices to about
+110, with two regulator loops that Newton converges slowly, the core gained 32 rail capacitors, and the top
+level holds the well junctions. The wall times of the run folders in ``.ci/run`` on a clean clone of commit
+c967b3a, summed over each testbench, are below. That run shared the machine with ``make crossed`` on three
+workers, so about 11 processes ran on 8 cores and the sums overstate the CPU time by up to about a third.
+The run was stopped in its planted faults, so the faults, ``model`` and ``eye`` are not in the table.
+
+==========  =====  ==================
+Testbench   Runs   Wall, summed (s)
+==========  =====  ==================
+offset      120    3,969
+psrr        240    3,573
+prbs        9      3,101
+stb         8      843
+startup     8      807
+wells       38     593
+wells_off   4      472
+ac          12     199
+noise       4      62
+==========  =====  ==================
+
+The sum is 13,619 s. Even at two thirds of it, the testbenches alone come to about 150 CPU-minutes, so the
+whole ``.ci/run`` with its faults no longer fits the budget of about 160 CPU-minutes; the figure that
+``.ci/run`` prints for the final commit is given in the README. The budgets of the table above were not
+changed. The offset and supply-rejection decks, whose time is their operating points, are where the
+regulators cost most and where the next reduction has to come from.
+
 Deck changes
 ------------
 
