@@ -14,7 +14,7 @@ testbenches at every crossing, ``wells`` as well, and ``prbs`` at four of them. 
 so the core is simulated from its extracted layout and every other cell from its schematic, with no
 mismatch. The verdict of each row at each crossing is signoff's, and the script writes it to
 ``runs/crossed.csv``, with every printed figure in ``runs/crossed_figures.csv``. The run below was made on
-the circuits of commit cada217, with the body bias, on 3 workers and took 76 minutes beside a CI run.
+the circuits of commit c967b3a, with the body bias, on 3 workers and took 76 minutes beside a CI run.
 
 Crossings
 ---------

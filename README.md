@@ -150,7 +150,7 @@ make targets pass `JOBS=N` on as `-j N`. `make corners` and `make core` work the
 
 `make corners` repeats every testbench at the four corners with the fixed-seed mismatch runs. `make crossed`
 runs the short testbenches at sixteen crossed corners outside the sign-off set, such as the skewed sf and fs
-processes, and records signoff's verdicts in `runs/crossed.csv` (76 minutes on 3 workers beside a CI run, on commit cada217); the results
+processes, and records signoff's verdicts in `runs/crossed.csv` (76 minutes on 3 workers beside a CI run, on the circuits of commit c967b3a); the results
 are in `doc/corners.rst`. `make core` draws the core, runs its DRC, LVS and extraction through
 `signoff run signoff/core.toml`, and reruns the ac, noise and supply-rejection testbenches of the channel on
 the extracted core. `make isolation` extracts the drawn core again with the kit's KLayout LVS and fails if a
