@@ -55,9 +55,9 @@ ac          12     199
 noise       4      62
 ==========  =====  ==================
 
-The sum is 13,619 s. Even at two thirds of it, the testbenches alone come to about 150 CPU-minutes, so the
-whole ``.ci/run`` with its faults no longer fits the budget of about 160 CPU-minutes; the figure that
-``.ci/run`` prints for the final commit is given in the README. The budgets of the table above were not
+The sum is 13,619 s. ``.ci/run`` on a clean clone of commit cada217, which ran beside the same crossed
+run for its first half, printed 13,801 CPU-seconds (230 CPU-minutes) for everything it ran and took 50
+minutes, so the whole run no longer fits the budget of about 160 CPU-minutes. The budgets of the table above were not
 changed. The offset and supply-rejection decks, whose time is their operating points, are where the
 regulators cost most and where the next reduction has to come from.
 

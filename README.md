@@ -166,9 +166,13 @@ been rerun since the centring reference, the gain 2 load and the body bias chang
 reads it.
 
 Each `signoff` run ends with one verdict line, and only SIGNOFF PASS is signed off. In the whole run inside
-`.ci/run` on a clean clone of commit c967b3a, the core's configuration ended SIGNOFF PASS and every binding
-row of the channel was met, bandwidth and peaking included. The channel's own open items are the steering
-tail's stack_margin and the zero-bias figure at ss_cold, which cannot be simulated there (well_off). What is
-not met yet stands in `signoff/pending`, with the worst figure and its reason. `.ci/run` prints that list
-and the CPU time it used, which must stay within about 160 CPU-minutes. `doc/simulation_time.rst` gives each
-testbench's budget.
+`.ci/run` on a clean clone of commit cada217, the core's configuration ended SIGNOFF PASS, and every binding
+row of the channel was met, bandwidth and peaking included; the channel's spec check was OPEN on the
+steering tail's stack_margin and on the zero-bias figure at ss_cold, which cannot be simulated there
+(well_off). That run still ended SIGNOFF FAIL, because the planted fault in gain 2's cross-coupled pair no
+longer applied to the schematic after the body-bias ports were added. The patch was refreshed afterwards,
+and its row (model_zt) reads 53.0 dBOhm at ff_cold on the patched copy (`signoff sim signoff/funtia.toml
+model --samples 0`), but no whole `.ci/run` has been made since. That run also printed 13,801 CPU-seconds
+(230 CPU-minutes) and took 50 minutes on 8 cores, part of it beside `make crossed`, which is over the budget
+of about 160 CPU-minutes (`doc/simulation_time.rst`). What is not met yet stands in `signoff/pending`, with
+the worst figure and its reason, and `.ci/run` prints that list and its CPU time.
