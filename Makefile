@@ -54,7 +54,13 @@ corners: environment deps netlists $(CORE_GDS)
 crossed: environment deps netlists $(CORE_GDS)
 	$(PYTHON) benches/crossed.py -j $(or $(JOBS),4)
 
-test: pytest isolation signoff
+# every part runs even where an earlier one fails, and the target fails at the end
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory isolation || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
