@@ -19,7 +19,8 @@ the circuits of commit c967b3a, with the body bias, on 3 workers and took 76 min
 Crossings
 ---------
 
-The passive corner applies to rppd, cap_cmim and the bipolar models together. vpd follows vdd.
+The passive corner applies to rppd, cap_cmim and the bipolar models together. vpd is set to the corner's vdd
+value.
 
 =================  =======  =======  =========  ========
 Corner             Process  vdd (V)  Temp (°C)  Passives

@@ -36,7 +36,7 @@ def table(specs, values, run_dir):
         records = values.get(name, [])
         if not records:
             status = "no (stretch)" if spec.get("stretch") else "no"
-            lines.append(f"| {name} | {bound} {unit} | | not measured | | | {status} |")
+            lines.append(f"| {name} | {bound} {unit} | | no value | | | {status} |")
             continue
         numbers = [(float(r["value"]), r["where"], source(run_dir, r["netlist"], spec["figure"])) for r in records]
         pick = max if "max" in spec else min

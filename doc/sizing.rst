@@ -343,8 +343,8 @@ and drain on the dummy node and the body at vss. Between 0.53 V (ss_cold) and 0.
 thickness, about 8 % low at ss and 8 % high at ff. A cap_cmim from the dummy node to vpd
 moves the other way with the capacitor corner. The two shares are nearly equal, about
 103 fF of MOS and 97 fF of MIM at tt. The junctions and the channel's depletion
-capacitance to the substrate are part of the MOS model, and capacitance to vss or to vpd
-is AC ground for the supply alike, so only the total at the dummy input counts. Every
+capacitance to the substrate are part of the MOS model, and capacitance to vss or to a
+quiet vpd is AC ground for the supply alike, so only the total at the dummy input counts. Every
 part is a device that the models, the LVS comparison and the extraction all know.
 
 The units are 1.2 µm long because a long channel has the lower threshold. At ss_cold

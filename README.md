@@ -71,7 +71,7 @@ The project holds these inner figures with its own rows.
 | well_junction | max 1 % | 0.001235 | 0.5869 | ss_hot iavg=0.0002 | core extracted, other cells schematic | yes |
 | well_spread | max 0.53 V |  | 0.525 | ss_hot iavg=0.0002 sample 20 | core extracted, other cells schematic | yes |
 | well_spread_tia | max 0.53 V |  | 0.5234 | ss_hot iavg=0.0002 sample 28 | core extracted, other cells schematic | yes |
-| well_off | max 0.1 V | | not measured | | | no |
+| well_off | max 0.1 V | | no value | | | no |
 | well_load | max 10 mV | 1.002 | 1.774 | ss_hot iavg=0.0 | core extracted, other cells schematic | yes |
 | well_load_tia | max 10 mV | 0.4334 | 0.5742 | ss_hot iavg=0.0 | core extracted, other cells schematic | yes |
 | well_load_pw | max 10 mV | 4.408 | 5.936 | ss_hot iavg=0.0 | core extracted, other cells schematic | yes |
@@ -80,6 +80,10 @@ The project holds these inner figures with its own rows.
 | well_overshoot | max 30 mV | 4.365 | 5.126 | ss_hot iavg=0.0 | core extracted, other cells schematic | yes |
 | well_settle | max 20 us | 5.295 | 10.08 | ss_hot iavg=0.0 | core extracted, other cells schematic | yes |
 <!-- end of results -->
+
+The zt row misses 57 dBOhm with fast devices at 125 °C (56.37 dBOhm at ff, 1.32 V, 125 °C and 200 µA in
+`make crossed` on the circuits of commit c967b3a, core extracted and other cells schematic) and is listed as
+unmet in `signoff/pending`, so its yes covers the four sign-off corners only.
 
 `signoff` labels these rows "on the schematic" because four of the five cells are simulated from their
 schematics. The core netlist in the run (`build/signoff/funtia/netlists/core.spice`) is the extraction of
@@ -102,7 +106,7 @@ floorplan is described in `doc/layout.rst`.
 |---|---|---|
 | vdd | supply | shared digital rail, 1.08 V to 1.32 V |
 | vss | ground | substrate and return |
-| vpd | supply | photodiode cathode bias, also the return of the dummy branch |
+| vpd | supply | photodiode cathode bias and return of the dummy branch. A separate, filtered supply at the vdd value of the corner (1.08 V to 1.32 V), kept free of the rail's ripple. The supply-rejection figures hold only with a quiet vpd, so vpd must not be tied to vdd. |
 | pdin | input | photodiode anode |
 | ibias | input | 20 uA bias current into an nMOS diode |
 | outp, outn | output | differential output, 50 fF load each |
@@ -167,12 +171,13 @@ reads it.
 
 Each `signoff` run ends with one verdict line, and only SIGNOFF PASS is signed off. In the whole run inside
 `.ci/run` on a clean clone of commit cada217, the core's configuration ended SIGNOFF PASS, and every binding
-row of the channel was met, bandwidth and peaking included; the channel's spec check was OPEN on the
-steering tail's stack_margin and on the zero-bias figure at ss_cold, which cannot be simulated there
-(well_off). That run still ended SIGNOFF FAIL, because the planted fault in gain 2's cross-coupled pair no
-longer applied to the schematic after the body-bias ports were added. The patch was refreshed afterwards,
-and its row (model_zt) reads 53.0 dBOhm at ff_cold on the patched copy (`signoff sim signoff/funtia.toml
-model --samples 0`), but no whole `.ci/run` has been made since. That run also printed 13,801 CPU-seconds
-(230 CPU-minutes) and took 50 minutes on 8 cores, part of it beside `make crossed`, which is over the budget
-of about 160 CPU-minutes (`doc/simulation_time.rst`). What is not met yet stands in `signoff/pending`, with
-the worst figure and its reason, and `.ci/run` prints that list and its CPU time.
+row of the channel was met, bandwidth and peaking included; the channel's spec check was OPEN on the steering
+tail's stack_margin and on the zero-bias row well_off, which fails at ss_cold, where vpw stays above 0.1 V
+with ibias near zero and the testbench's operating point does not converge. That run still ended SIGNOFF FAIL,
+because the planted fault in gain 2's cross-coupled pair no longer applied to the schematic after the
+body-bias ports were added. The patch was refreshed afterwards, and its row (model_zt) reads 53.0 dBOhm at
+ff_cold on the patched copy (`signoff sim signoff/funtia.toml model --samples 0`), but no whole `.ci/run` has
+been made since. That run also printed 13,801 CPU-seconds (230 CPU-minutes) and took 50 minutes on 8 cores,
+part of it beside `make crossed`, which is over the budget of about 160 CPU-minutes
+(`doc/simulation_time.rst`). What is not met yet stands in `signoff/pending`, with the worst figure and its
+reason, and `.ci/run` prints that list and its CPU time.
