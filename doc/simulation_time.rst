@@ -37,29 +37,29 @@ Body bias
 The body-bias revision made every operating point dearer: the bias cell grew from about 15 devices to about
 110, with two regulator loops that Newton converges slowly, the core gained 32 rail capacitors, and the top
 level holds the well junctions. The wall times of the run folders in ``.ci/run`` on a clean clone of commit
-c967b3a, summed over each testbench, are below. That run shared the machine with ``make crossed`` on three
-workers, so about 11 processes ran on 8 cores and the sums overstate the CPU time by up to about a third.
-The run was stopped in its planted faults, so the faults, ``model`` and ``eye`` are not in the table.
+7b121d3, whose circuits and testbenches are those of c967b3a, summed over each testbench, are below. That
+run had the 8-core machine to itself, with one ngspice process on each core, so each sum stands for the
+CPU time. ``model`` and ``eye`` have no run folders and the planted faults are not in the table.
 
-==========  =====  ==================
-Testbench   Runs   Wall, summed (s)
-==========  =====  ==================
-offset      120    3,969
-psrr        240    3,573
-prbs        9      3,101
-stb         8      843
-startup     8      807
-wells       38     593
-wells_off   4      472
-ac          12     199
-noise       4      62
-==========  =====  ==================
+==========  =====  ==================  ===========
+Testbench   Runs   Wall, summed (s)    Budget (s)
+==========  =====  ==================  ===========
+offset      120    1,987               1,600
+psrr        240    1,615               1,700
+prbs        9      1,274               2,400
+stb         8      401                 220
+startup     8      400                 520
+wells       38     328
+wells_off   4      279
+ac          12     83                  90
+noise       4      29                  40
+==========  =====  ==================  ===========
 
-The sum is 13,619 s. ``.ci/run`` on a clean clone of commit cada217, which ran beside the same crossed
-run for its first half, printed 13,801 CPU-seconds (230 CPU-minutes) for everything it ran and took 50
-minutes, so the whole run no longer fits the budget of about 160 CPU-minutes. The budgets of the table above were not
-changed. The offset and supply-rejection decks, whose time is their operating points, are where the
-regulators cost most and where the next reduction has to come from.
+The sum is 6,396 s. The whole ``.ci/run`` printed 9,150 CPU-seconds (152.5 CPU-minutes) and took 27
+minutes, inside the budget of about 160 CPU-minutes but with little room. The 230 CPU-minutes printed
+earlier on commit cada217 came from a run that shared the machine with ``make crossed``. The offset and stb
+decks are over their budgets, and ``wells`` and ``wells_off`` have none yet. Of the ``wells_off`` time,
+about 270 s is the operating point at ss_cold that does not converge.
 
 Deck changes
 ------------

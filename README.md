@@ -169,15 +169,11 @@ been rerun since the centring reference, the gain 2 load and the body bias chang
 `signoff sim signoff/funtia.toml leak --samples 30` splits the supply leak into each stage's own share. No row
 reads it.
 
-Each `signoff` run ends with one verdict line, and only SIGNOFF PASS is signed off. In the whole run inside
-`.ci/run` on a clean clone of commit cada217, the core's configuration ended SIGNOFF PASS, and every binding
-row of the channel was met, bandwidth and peaking included; the channel's spec check was OPEN on the steering
+Each `signoff` run ends with one verdict line, and only SIGNOFF PASS is signed off. `.ci/run` on a clean clone
+of commit 7b121d3, whose circuits and testbenches are those of c967b3a, took 27 minutes on 8 cores and printed
+9,150 CPU-seconds (152.5 CPU-minutes), inside the budget of about 160 (`doc/simulation_time.rst`). Its tables
+match those above figure for figure. The core's configuration ended SIGNOFF PASS. The channel's ended SIGNOFF
+OPEN: every binding row was met, both planted faults were caught, and the spec check was open on the steering
 tail's stack_margin and on the zero-bias row well_off, which fails at ss_cold, where vpw stays above 0.1 V
-with ibias near zero and the testbench's operating point does not converge. That run still ended SIGNOFF FAIL,
-because the planted fault in gain 2's cross-coupled pair no longer applied to the schematic after the
-body-bias ports were added. The patch was refreshed afterwards, and its row (model_zt) reads 53.0 dBOhm at
-ff_cold on the patched copy (`signoff sim signoff/funtia.toml model --samples 0`), but no whole `.ci/run` has
-been made since. That run also printed 13,801 CPU-seconds (230 CPU-minutes) and took 50 minutes on 8 cores,
-part of it beside `make crossed`, which is over the budget of about 160 CPU-minutes
-(`doc/simulation_time.rst`). What is not met yet stands in `signoff/pending`, with the worst figure and its
-reason, and `.ci/run` prints that list and its CPU time.
+with ibias near zero and the testbench's operating point does not converge. What is not met yet stands in
+`signoff/pending`, with the worst figure and its reason, and `.ci/run` prints that list and its CPU time.
