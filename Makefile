@@ -96,8 +96,8 @@ model: environment deps netlists $(CORE_GDS)
 # the eye bench at every corner, then longer eyes at 0, 100 and 200 uA into runs/ and doc/eye_tt.png
 eye: environment deps netlists $(CORE_GDS)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(SIGNOFF) sim $(CONFIG) eye -j 2
-	$(PYTHON) benches/eyes.py build/signoff/funtia.sim.eye/spec/eye -j 2
+	@status=0; $(SIGNOFF) sim $(CONFIG) eye -j 2 || status=1; \
+	$(PYTHON) benches/eyes.py build/signoff/funtia.sim.eye/spec/eye -j 2 || status=1; exit $$status
 
 # datasheet table and plots, and the README table, from the last whole signoff run of the channel
 RUN_COMMIT ?= $(shell git rev-parse --short HEAD)

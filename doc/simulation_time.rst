@@ -41,24 +41,24 @@ level holds the well junctions. The wall times of the run folders in ``.ci/run``
 run had the 8-core machine to itself, with one ngspice process on each core, so each sum stands for the
 CPU time. ``model`` and ``eye`` have no run folders and the planted faults are not in the table.
 
-==========  =====  ==================  ===========
-Testbench   Runs   Wall, summed (s)    Budget (s)
-==========  =====  ==================  ===========
-offset      120    1,987               1,600
-psrr        240    1,615               1,700
-prbs        9      1,274               2,400
-stb         8      401                 220
-startup     8      400                 520
+==========  =====  ==================
+Testbench   Runs   Wall, summed (s)
+==========  =====  ==================
+offset      120    1,987
+psrr        240    1,615
+prbs        9      1,274
+stb         8      401
+startup     8      400
 wells       38     328
 wells_off   4      279
-ac          12     83                  90
-noise       4      29                  40
-==========  =====  ==================  ===========
+ac          12     83
+noise       4      29
+==========  =====  ==================
 
-The sum is 6,396 s. The whole ``.ci/run`` printed 9,150 CPU-seconds (152.5 CPU-minutes) and took 27
-minutes, inside the budget of about 160 CPU-minutes but with little room. The 230 CPU-minutes printed
-earlier on commit cada217 came from a run that shared the machine with ``make crossed``. The offset and stb
-decks are over their budgets, and ``wells`` and ``wells_off`` have none yet. Of the ``wells_off`` time,
+The sum is 6,396 s. The whole ``.ci/run`` printed 9,150 CPU-seconds (152.5 CPU-minutes) and took 27 minutes,
+inside the budget of about 160 CPU-minutes but with little room. The 230 CPU-minutes printed earlier on commit
+cada217 came from a run that shared the machine with ``make crossed``. Against the budgets of the first table,
+the offset and stb decks are over, and ``wells`` and ``wells_off`` have none yet. Of the ``wells_off`` time,
 about 270 s is the operating point at ss_cold that does not converge.
 
 Deck changes
